@@ -1,0 +1,43 @@
+* nova-hush converter for the benches: the analog core (cells/nova_hush.spice) with the controller
+* (rtl/ctrl.sv through rtl/ctrl_cosim.sv, built by `make build` into build/cosim/ctrl_cosim.so) in d_cosim.
+* A deck that includes this gives the sources: vdda vddc vddd vrefp vcm vcmt vinp vinn, and the logic
+* inputs clk rstn test1 test0 trim4..trim0 (0 / vdd). It reads back, at 0 / 1 V: dout4..dout0, dvalid,
+* caldone, calfail, and the analog nets vtp vtn comp and the c_* controls.
+.include cells/nova_hush.spice
+
+XDUT vinp vinn vrefp 0 vcm vcmt vdda vddc vddd 0
++ c_rst c_smp c_pm4 c_pm3 c_pm2 c_pm1 c_pm0 c_pup3 c_pup2 c_pup1 c_pup0 c_pdn3 c_pdn2 c_pdn1 c_pdn0 c_pd
++ c_nm4 c_nm3 c_nm2 c_nm1 c_nm0 c_nup3 c_nup2 c_nup1 c_nup0 c_ndn3 c_ndn2 c_ndn1 c_ndn0 c_nd
++ c_sh1 c_sh2x c_sh3x c_sh2s c_sto1 c_sto2 c_sto3 c_lr1 c_lr2 c_lr3 c_raen c_compclk
++ c_t4 c_t3 c_t2 c_t1 c_t0 comp vtp vtn nova_hush
+
+* logic into the controller: threshold at half the supply
+AIN [clk rstn test1 test0 trim4 trim3 trim2 trim1 trim0 comp]
++   [d_clk d_rstn d_test1 d_test0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_comp] bridge_in
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+
+* the controller; in_v and out_v list their nets MSB first (docs/interfaces.md)
+ACTRL [d_clk d_rstn d_test1 d_test0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_comp]
++ [d_rst d_smp d_pm4 d_pm3 d_pm2 d_pm1 d_pm0 d_pup3 d_pup2 d_pup1 d_pup0 d_pdn3 d_pdn2 d_pdn1 d_pdn0 d_pd
++  d_nm4 d_nm3 d_nm2 d_nm1 d_nm0 d_nup3 d_nup2 d_nup1 d_nup0 d_ndn3 d_ndn2 d_ndn1 d_ndn0 d_nd
++  d_sh1 d_sh2x d_sh3x d_sh2s d_sto1 d_sto2 d_sto3 d_lr1 d_lr2 d_lr3 d_raen d_compclk
++  d_t4 d_t3 d_t2 d_t1 d_t0 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid d_caldone d_calfail] ctrl_model
+* output delay 100 ps: 0 is below the model's limit of 1 ps, and with it the transient stopped ("timestep too
+* small", step 2.5e-20 s) at the same instant in repeated runs; 100 ps runs through
+.model ctrl_model d_cosim(simulation="$ROOT/build/cosim/ctrl_cosim.so" delay=100p)
+
+* controls out to the drivers' inputs: 0 / vdd with 500 ps edges (the drivers set the real timing)
+AOUT [d_rst d_smp d_pm4 d_pm3 d_pm2 d_pm1 d_pm0 d_pup3 d_pup2 d_pup1 d_pup0 d_pdn3 d_pdn2 d_pdn1 d_pdn0 d_pd
++  d_nm4 d_nm3 d_nm2 d_nm1 d_nm0 d_nup3 d_nup2 d_nup1 d_nup0 d_ndn3 d_ndn2 d_ndn1 d_ndn0 d_nd
++  d_sh1 d_sh2x d_sh3x d_sh2s d_sto1 d_sto2 d_sto3 d_lr1 d_lr2 d_lr3 d_raen d_compclk
++  d_t4 d_t3 d_t2 d_t1 d_t0]
++ [c_rst c_smp c_pm4 c_pm3 c_pm2 c_pm1 c_pm0 c_pup3 c_pup2 c_pup1 c_pup0 c_pdn3 c_pdn2 c_pdn1 c_pdn0 c_pd
++  c_nm4 c_nm3 c_nm2 c_nm1 c_nm0 c_nup3 c_nup2 c_nup1 c_nup0 c_ndn3 c_ndn2 c_ndn1 c_ndn0 c_nd
++  c_sh1 c_sh2x c_sh3x c_sh2s c_sto1 c_sto2 c_sto3 c_lr1 c_lr2 c_lr3 c_raen c_compclk
++  c_t4 c_t3 c_t2 c_t1 c_t0] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=500p t_fall=500p)
+
+* the digital outputs, read back as 0 / 1 V
+AWORD [d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid d_caldone d_calfail]
++ [dout4 dout3 dout2 dout1 dout0 dvalid caldone calfail] bridge_read
+.model bridge_read dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=500p t_fall=500p)

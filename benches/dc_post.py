@@ -1,0 +1,34 @@
+"""dc bench, after the run: the mean of 16 words after calibration against the ideal 5-bit transfer.
+
+Words are read in the middle of each conversion after DVALID rises (DOUT changes at a conversion's
+start); the first 4 valid words are dropped, the next 16 averaged. The ideal mean word is vin/LSB + 15.5.
+"""
+import os
+
+import numpy as np
+
+import readout as ro
+
+
+def run():
+    d = ro.run_dir()
+    vdd, vref, vin = ro.env_float("SIGNOFF_VDD"), ro.env_float("SIGNOFF_VREF"), ro.env_float("SIGNOFF_VIN")
+    c = ro.load(os.path.join(d, "wave.txt"))
+    t = c["time"]
+    t_rel = ro.first_edge(t, c["rstn"], vdd / 2, what="reset release")
+    t_dv = ro.first_edge(t, c["dvalid"], 0.5, after=t_rel, what="DVALID rise")
+    when = t_dv + (np.arange(4, 20) + 0.5) * ro.T_CONV
+    w = ro.word(c, when)
+    lsb = ro.LSB_FRACTION * vref
+    ideal = vin / lsb + 15.5
+    ro.emit("err_lsb", w.mean() - ideal)
+    ro.emit("mean_word", w.mean())
+    ro.emit("ideal_word", ideal)
+    ro.emit("word_min", w.min())
+    ro.emit("word_max", w.max())
+    ro.emit("trim", ro.trim_code(c, when[-1], vdd))
+    ro.emit("cal_fail", float(ro.at(t, c["calfail"], when[-1])[0] > 0.5))
+
+
+if __name__ == "__main__":
+    ro.main(run)

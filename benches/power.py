@@ -1,0 +1,141 @@
+"""power bench: average power of the transistors and the controller over 32 normal conversions.
+
+One transistor transient of the whole converter (TEST = 00) with a -2 dBFS sine near 8 kHz: after
+DVALID rises, the power delivered by each supply (VDDA, VDDC, VDDD) and by each bench reference
+(VREFP, VCM, VCMT) is averaged over the next 32 conversions. The clock and the logic inputs are bench
+sources driving only bridges and are not counted (the specification excludes clock generation). A
+reference that absorbs charge on average is counted as zero, never subtracted. The controller's power
+comes from scripts/ctrl_power.sh: Yosys onto sg13g2_stdcell and OpenSTA, with the activity of this same
+run (its reset and comparator decisions, one line a clock period, replayed on the gate netlist).
+Prints power_uw (the row's figure) and its parts.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import readout as ro  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+N_CONV = 32
+SOURCES = ["vdda", "vddc", "vddd", "vrefp", "vcm", "vcmt"]
+
+
+def deck(vdd, vref):
+    conv = open(os.path.join(ROOT, "benches", "converter.inc")).read()
+    conv = conv.replace("$ROOT", ROOT).replace(".include cells/nova_hush.spice",
+                                               f".include {ROOT}/cells/nova_hush.spice")
+    amp = 10 ** (-2 / 20) * vref            # -2 dBFS of the +-vref differential full scale, peak
+    tck = 1 / 4.096e6
+    t_rel = 3e-6 + tck / 4
+    t_stop = t_rel + (14 + N_CONV + 2) * 8 * tck
+    saves = " ".join([f"i({s})" for s in SOURCES] + [f"v({s})" for s in SOURCES]
+                     + ["v(rstn)", "v(comp)", "v(clk)", "v(dvalid)", "v(c_sto1)"])
+    return f"""nova-hush power: -2 dBFS sine near 8 kHz, TEST = 00
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+{conv}
+.param tck = {tck}
+VDDA vdda 0 {{vdd}}
+VDDC vddc 0 {{vdd}}
+VDDD vddd 0 {{vdd}}
+VREFP vrefp 0 {{vref}}
+VCM vcm 0 0.5
+VCMT vcmt 0 0.3
+VINP vinps 0 sin(0.5 {amp / 2} 8e3 {t_rel})
+VINN vinns 0 sin(0.5 {-amp / 2} 8e3 {t_rel})
+RINP vinps vinp 100
+RINN vinns vinn 100
+VCLK clk 0 pulse(0 {{vdd}} {t_rel - 1e-6} 1n 1n {{tck/2 - 1n}} {{tck}})
+VRST rstn 0 pwl(0 0 {t_rel} 0 {t_rel + 1e-10} {{vdd}})
+VT1 test1 0 0
+VT0 test0 0 0
+VTR4 trim4 0 {{vdd}}
+VTR3 trim3 0 0
+VTR2 trim2 0 0
+VTR1 trim1 0 0
+VTR0 trim0 0 0
+.options method=gear abstol=1e-10 chgtol=1e-13 cshunt=1e-16
+.save {saves}
+.tran 20n {t_stop}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt {saves}
+.endc
+.end
+"""
+
+
+def spiceinit(d):
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        path = os.path.join(pdk, m)
+        if not os.path.isfile(path):
+            raise ro.BenchError(f"{path} is missing")
+        lines.append(f"osdi {path}")
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def run():
+    d = ro.run_dir()
+    vdd, vref = ro.env_float("SIGNOFF_VDD"), ro.env_float("SIGNOFF_VREF")
+    spiceinit(d)
+    with open(os.path.join(d, "power.sp"), "w") as f:
+        f.write(deck(vdd, vref))
+    r = subprocess.run(["ngspice", "-b", "power.sp"], cwd=d, capture_output=True, text=True)
+    with open(os.path.join(d, "power.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    if r.returncode != 0 or "failed to load" in r.stdout + r.stderr:
+        raise ro.BenchError(f"ngspice failed (exit {r.returncode}); see {d}/power.log")
+    c = ro.load(os.path.join(d, "wave.txt"))
+    t = c["time"]
+    t_rel = ro.first_edge(t, c["rstn"], vdd / 2, what="reset release")
+    t_dv = ro.first_edge(t, c["dvalid"], 0.5, after=t_rel, what="DVALID rise")
+    t_end = t_dv + N_CONV * ro.T_CONV
+    if t_end > t[-1]:
+        raise ro.BenchError("the run ends before 32 conversions after DVALID")
+    win = (t >= t_dv) & (t <= t_end)
+    parts = {}
+    for s in SOURCES:
+        if f"i_{s}" not in c:
+            raise ro.BenchError(f"the current of source {s} was not written")
+        p = -c[f"i_{s}"] * c[s]
+        parts[s] = np.trapezoid(p[win], t[win]) / (t_end - t_dv)
+    for s in SOURCES:
+        ro.emit(f"{s}_uw", 1e6 * parts[s])
+    analog = sum(max(0.0, parts[s]) for s in SOURCES)
+    # the controller: replay this run's reset and decisions on its gate netlist
+    edges = ro.edges(t, c["clk"], vdd / 2, True)
+    edges = edges[edges > 2e-9]
+    stim = os.path.join(d, "ctrl_stim.txt")
+    with open(stim, "w") as f:
+        f.write("# test=00\n# trim_in=16\n# period_ns=244.140625\n")
+        f.write("# from the power bench's transistor run at this corner\n")
+        for te in edges:
+            rst = int(ro.at(t, c["rstn"], te - 2e-9)[0] > vdd / 2)
+            cmp_ = int(ro.at(t, c["comp"], te - 2e-9)[0] > vdd / 2)
+            f.write(f"{rst} {cmp_}\n")
+    r = subprocess.run(["bash", os.path.join(ROOT, "scripts", "ctrl_power.sh"), stim],
+                       cwd=ROOT, capture_output=True, text=True)
+    with open(os.path.join(d, "ctrl_power.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    ctrl = None
+    for line in r.stdout.splitlines():
+        if line.strip().startswith("ctrl_power_uw"):
+            ctrl = float(line.split("=")[1])
+    if r.returncode != 0 or ctrl is None:
+        raise ro.BenchError(f"the controller's power did not come out; see {d}/ctrl_power.log")
+    ro.emit("ctrl_uw", ctrl)
+    ro.emit("analog_uw", 1e6 * analog)
+    ro.emit("power_uw", 1e6 * analog + ctrl)
+
+
+if __name__ == "__main__":
+    ro.main(run)

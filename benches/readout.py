@@ -1,0 +1,127 @@
+"""Reading a converter transient back: the vectors a bench deck wrote with `wrdata`.
+
+Every converter deck (cal, untrimmed, dc, power) writes one table, `wave.txt`, in its run folder:
+a single time column followed by the vectors it names (`set wr_singlescale`, `set wr_vecnames`).
+Times of events come from the controller's own outputs (its bridges switch at 0 / vdd within 100 ps),
+so a conversion is found where it really is, not where the bench expects it.
+"""
+import os
+import sys
+
+import numpy as np
+
+T_CLK = 1.0 / 4.096e6          # one phase, s
+T_CONV = 8 * T_CLK             # one conversion, s
+LSB_FRACTION = 2.0 / 32        # LSB = 2 vref / 32
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot read what it needs fails; it never prints a figure it did not measure."""
+
+
+def run_dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise BenchError("SIGNOFF_DIR is not set: run this through signoff")
+    return d
+
+
+def env_float(name):
+    v = os.environ.get(name)
+    if v is None:
+        raise BenchError(f"{name} is not set: run this through signoff")
+    return float(v)
+
+
+def load(path):
+    """The table as a dict of numpy arrays keyed by vector name (time under 'time')."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing: the simulation did not finish")
+    with open(path) as f:
+        header = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(header):
+        raise BenchError(f"{path}: {data.shape[0]} rows, {data.shape[1]} columns for {len(header)} names")
+    cols = {}
+    for i, name in enumerate(header):
+        key = name.lower()
+        if key.startswith("v(") and key.endswith(")"):
+            key = key[2:-1]
+        elif key.startswith("i(") and key.endswith(")"):
+            key = "i_" + key[2:-1]
+        elif key.endswith("#branch"):
+            key = "i_" + key[:-len("#branch")]
+        cols[key] = data[:, i]
+    cols["time"] = data[:, 0]
+    return cols
+
+
+def edges(t, v, level, rising=True):
+    """Times where v crosses level (linear interpolation), rising or falling."""
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        if bool(above[i + 1]) != rising:
+            continue
+        f = (level - v[i]) / (v[i + 1] - v[i])
+        out.append(t[i] + f * (t[i + 1] - t[i]))
+    return np.array(out)
+
+
+def at(t, v, when):
+    """v at the times `when` (linear interpolation); times outside the run fail."""
+    when = np.atleast_1d(np.asarray(when, dtype=float))
+    if when.min() < t[0] or when.max() > t[-1]:
+        raise BenchError(f"sample time {when.max():.4g} s outside the run (ends {t[-1]:.4g} s)")
+    return np.interp(when, t, v)
+
+
+def first_edge(t, v, level, after=0.0, rising=True, what="edge"):
+    e = edges(t, v, level, rising)
+    e = e[e > after]
+    if e.size == 0:
+        raise BenchError(f"no {what} after {after:.4g} s")
+    return float(e[0])
+
+
+def word(cols, when):
+    """The 5-bit word on dout4..dout0 (read back at 0 / 1 V) at the given times."""
+    w = np.zeros(np.size(when))
+    for b in range(5):
+        w += (at(cols["time"], cols[f"dout{b}"], when) > 0.5) * (1 << b)
+    return w
+
+
+def trim_code(cols, when, vdd):
+    code = 0
+    for b in range(5):
+        code += int(at(cols["time"], cols[f"c_t{b}"], when)[0] > vdd / 2) << b
+    return code
+
+
+def stores(cols, vdd):
+    """(start, end) of every P7 store window, from the controller's STO1."""
+    t, v = cols["time"], cols["c_sto1"]
+    r = edges(t, v, vdd / 2, True)
+    f = edges(t, v, vdd / 2, False)
+    out = []
+    for s in r:
+        later = f[f > s]
+        if later.size:
+            out.append((float(s), float(later[0])))
+    return out
+
+
+def emit(name, value):
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def main(fn):
+    try:
+        fn()
+    except BenchError as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,43 @@
+nova-hush untrimmed: the loop gain g = G/G0 at the mid trim code, no calibration (TEST = 01, TRIM_IN = 16)
+* Row ra_gain_untrimmed (untrimmed.gain_err_pct, reported). Normal conversions of a DC input (0.03 V,
+* between two code centres, so the residues spread). benches/untrimmed_post.py regresses the top-plate
+* difference after the share (before the first decision) on 2 u[n-1] - u[n-2], the residues held during
+* the previous stores: the slope is g, from node voltages; the half-LSB step at P6 gives G0.
+.include benches/converter.inc
+.param vin = 0.03
+.param tck = 244.140625n
+.param t_rel = {3u + tck/4}
+.param t_stop = {t_rel + 24 * 8 * tck}
+
+VDDA vdda 0 {vdd}
+VDDC vddc 0 {vdd}
+VDDD vddd 0 {vdd}
+VREFP vrefp 0 {vref}
+VCM vcm 0 0.5
+VCMT vcmt 0 0.3
+VINP vinps 0 {0.5 + vin/2}
+VINN vinns 0 {0.5 - vin/2}
+RINP vinps vinp 100
+RINN vinns vinn 100
+VCLK clk 0 pulse(0 {vdd} {t_rel - 1u} 1n 1n {tck/2 - 1n} {tck})
+VRST rstn 0 pwl(0 0 {t_rel} 0 {t_rel + 100p} {vdd})
+* TEST = 01, TRIM_IN = 16
+VT1 test1 0 0
+VT0 test0 0 {vdd}
+VTR4 trim4 0 {vdd}
+VTR3 trim3 0 0
+VTR2 trim2 0 0
+VTR1 trim1 0 0
+VTR0 trim0 0 0
+
+.options method=gear abstol=1e-10 chgtol=1e-13 cshunt=1e-16
+.save v(vtp) v(vtn) v(rstn) v(c_sto1) v(dvalid) v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
+.tran 20n {t_stop}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt v(vtp) v(vtn) v(rstn) v(c_sto1) v(dvalid) v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
+.endc
+.end

@@ -1,0 +1,48 @@
+"""untrimmed bench, after the run: g = G/G0 at trim code 16 from the top-plate node voltages.
+
+u[n] is the top-plate difference at the end of conversion n's store (what the residue amplifier sees);
+v1[n] the difference after conversion n's share, 10 ns before its first decision (P1 fall). With a DC
+input v1[n] = -k vin + g (2 u[n-1] - u[n-2]) + c, so the slope of v1 on x = 2 u[n-1] - u[n-2] is g.
+The final half-LSB step at P6 rise (one unit on one side) is s_unit, and G0 = (VREFP - VCM) / (2 s_unit).
+"""
+import os
+
+import numpy as np
+
+import readout as ro
+
+
+def run():
+    d = ro.run_dir()
+    vdd, vref = ro.env_float("SIGNOFF_VDD"), ro.env_float("SIGNOFF_VREF")
+    c = ro.load(os.path.join(d, "wave.txt"))
+    t = c["time"]
+    top = c["vtp"] - c["vtn"]
+    t_rel = ro.first_edge(t, c["rstn"], vdd / 2, what="reset release")
+    st = [(s, e) for s, e in ro.stores(c, vdd) if s > t_rel]
+    if len(st) < 12:
+        raise ro.BenchError(f"only {len(st)} conversions after reset release")
+    st = st[1:]                                   # the first conversion shares reset capacitors
+    u = ro.at(t, top, [e - 10e-9 for _, e in st])
+    ends = np.array([e for _, e in st])           # a store ends where the next conversion starts
+    n = np.arange(1, len(st) - 1)
+    v1 = ro.at(t, top, ends[n] + 1.5 * ro.T_CLK - 10e-9)     # conversion n+1, after its share
+    x = 2 * u[n] - u[n - 1]                                   # its feedback, 2 u[n] - u[n-1]
+    if np.ptp(x) < 1e-3:
+        raise ro.BenchError("the residues do not spread: the slope cannot be read")
+    g = np.polyfit(x, v1, 1)[0]
+    p6 = np.array([s for s, _ in st]) - ro.T_CLK   # P6 rise: one phase before the store
+    step = ro.at(t, top, p6 + 0.5 * ro.T_CLK - 10e-9) - ro.at(t, top, p6 - 10e-9)
+    s_unit = np.mean(np.abs(step))
+    g0 = (vref - 0.5) / (2.0 * s_unit)
+    ro.emit("gain_err_pct", 100.0 * (g - 1.0))
+    ro.emit("loop_g", g)
+    ro.emit("g0_ratio", g0)
+    ro.emit("ra_gain", g * g0)
+    ro.emit("s_mv", 1e3 * s_unit)
+    ro.emit("points", len(n))
+    ro.emit("trim", ro.trim_code(c, t[-1], vdd))
+
+
+if __name__ == "__main__":
+    ro.main(run)

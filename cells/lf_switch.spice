@@ -1,0 +1,41 @@
+* lf_switch: loop-filter switches of nova-hush (NMOS only).
+* Why no PMOS: every node here stays below about 0.5 V (top plates at VCMT = 0.3 V +- the residue,
+* RA outputs 0.21 .. 0.48 V at +-s over the corners, joined nodes near the outputs' common mode), so
+* an NMOS gate at VDD conducts everywhere, while a PMOS with its gate at 0 V would see VSG <= 0.5 V,
+* about |VT| at ss_cold: junction load and little conductance.
+* Gates come from the X side of a driver (0 / VDD).
+* SH1: C1P-VTP, C1N-VTN. SH2X / SH3X: crossed share of Cr2 / Cr3. SH2S: straight share of Cr2
+* (calibration); both Cr2 paths are present in every mode, so the top-plate load C_p never changes.
+* STOk: CkP-OUTP, CkN-OUTN. LRk: CkP-Jk, CkN-Jk, Jk-VCMT.
+.subckt lf_switch VTP VTN OUTP OUTN C1P C1N J1 C2P C2N J2 C3P C3N J3
++ SH1 SH2X SH3X SH2S STO1 STO2 STO3 LR1 LR2 LR3 VCMT VDD VSS
+* ---- share switches: ~1 kohm at ss_cold: tau ~ 4 ns with Cr1 and the CDAC in series (<= 35 ns)
+XSH1P C1P SH1 VTP VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XSH1N C1N SH1 VTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XSH2XP C2P SH2X VTN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XSH2XN C2N SH2X VTP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XSH3XP C3P SH3X VTN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XSH3XN C3N SH3X VTP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XSH2SP C2P SH2S VTP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XSH2SN C2N SH2S VTN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* ---- store switches: in series with R_L (~12 kohm); ~0.7 kohm (Cr1) adds ~5 % to tau.
+* Kept small: their channel charge lands on the floating common mode of a pair at the break
+* (12u/0.2u drove it 0.3 V below VSS and opened the junctions).
+XSTO1P C1P STO1 OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XSTO1N C1N STO1 OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XSTO2P C2P STO2 OUTP VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XSTO2N C2N STO2 OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XSTO3P C3P STO3 OUTP VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XSTO3N C3N STO3 OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* ---- per-pair reset: each plate to its joined node, the joined node to VCMT (~120 ns window;
+* 2u: ~1 kohm, tau = 4 ns into Cr1)
+XLR1P C1P LR1 J1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XLR1N C1N LR1 J1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XLR1J J1 LR1 VCMT VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XLR2P C2P LR2 J2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XLR2N C2N LR2 J2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XLR2J J2 LR2 VCMT VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XLR3P C3P LR3 J3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XLR3N C3N LR3 J3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XLR3J J3 LR3 VCMT VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends lf_switch

@@ -1,0 +1,101 @@
+# nova-hush design notes
+
+Each design failure met on the way: what went wrong (cause) and what changed (fix). Newest at the end of
+each block's list. Figures name the bench and corner that showed them.
+
+## Integration and tools
+
+- `ngspice vlnggen` named its output after the first argument ending in `.v`; with only `.sv` sources it
+  wrote a hidden file `.so`. Fix: scripts/build_cosim.sh copies the sources to build/cosim/*.v first and
+  fails when the library is missing.
+- d_cosim only prints a message and goes on when it cannot load its library (seen with a relative path):
+  the controller then never moves and a bench could read a frozen converter. Fix: the library path is
+  absolute ($ROOT, which signoff fills in) and the benches fail when DVALID or CAL_DONE never rises.
+- A d_cosim instance lists its nets MSB first (checked on a counter): the wrapper's in_v / out_v order in
+  docs/interfaces.md is written that way, first net on the highest bit.
+- A reset edge placed on a clock edge gave one extra count in the counter check. Fix: every bench releases
+  reset a quarter period after a rising edge.
+- The first converter transient at tt took about 37 s of CPU a conversion (dc bench, 36 conversions: over
+  20 minutes a run, against the plan's 3 minutes, R13). Cause: 47 switch drivers of 14 MOS and two rhigh
+  each were 85 % of the devices, and a 2 ns maximum step with 100 ps bridge edges. Fix: an 8-device driver
+  whose make delay comes from a long, narrow NMOS (no resistor), 500 ps bridge edges, a 20 ns maximum step,
+  gear with reltol 2e-3 / abstol 1e-10 / chgtol 1e-13, and the bench clock started 1 us before reset
+  release: about 11 s a conversion at tt (3-conversion trial in build/scratch, same cells).
+- Decks that set `.param vdd` overrode the corner's value (the last `.param` wins). Fix: decks never set
+  vdd; signoff writes it.
+- Two `signoff sim` runs of one bench shared and emptied one output folder. Fix: `--out` for each
+  parallel run while designing.
+- The converter transient stopped with "timestep too small" (dc at tt, 48.6 us; cal at tt, 27.0 us) with
+  relaxed tolerances (reltol 2e-3 with abstol 1e-10 / chgtol 1e-13; then abstol / chgtol alone). Default
+  tolerances passed but took 14.6 minutes for the dc bench. Fix: gear, abstol 1e-10, chgtol 1e-13 and
+  cshunt 1e-16 (a tiny capacitance on every node; no node in these cells is meant to be without one):
+  the cal bench at tt then ran through in 3.0 minutes.
+- The two calibration passes found different trims at ss_cold (pass A 29, pass B 19; the probe then
+  read +2.8 %). Cause: an 800 um2 decoupling capacitor on the tail mirror's gate VB. Each enable pulls
+  the tail devices' channel charge off VB; with the capacitor VB recovered over several conversions, so
+  its average fell 44 mV through the first ten conversions after reset and the gain at a given code rose
+  with time. Fix: no decoupling capacitor; VB recovers within a fraction of a conversion and every store
+  sees the same kick (cal diagnostic at ss_cold: VB before each store constant within 0.1 mV; both passes
+  ended within one code). The bias then also settles 4.1 us after the supply ramp at ss_cold
+  (benches/ra_start.sp), against 33 us with the capacitor.
+
+## CDAC, comparator, drivers
+
+- At ss_cold an lv transmission gate near 0.55 V is about 80 kohm um (Vtn + Vtp near VDD). Fix: input
+  switch 4u + 4u a unit; the VCM switch NMOS only (a PMOS adds 5 to 7 % of conductance there).
+- A VCM switch of 0.6u a unit left a 56 mV (0.9 LSB) step error at ss_cold: the groups held at VCM carry
+  every step's top-plate kick. Fix: 1.5u a unit (cdac_settle, ss_cold: largest step error 1.9 mV).
+- The operating point failed with the top plates floating at t = 0. Fix: benches start with RST on.
+- `meas ... cross=last` caught later switching events. Fix: a from/to window on every meas.
+- drv's OUT break took 1 to 1.5 ns when its inverter hung on the loaded OUTB node. Fix then: a separate
+  small NAND for OUT (later replaced by the 8-device chain above, whose OUT breaks in 0.3 to 0.8 ns).
+- The comparator's NOR latch sat on o1/o2 and loaded them by its held state: 3 mV systematic offset and
+  hysteresis when regeneration was slow. Fix: equal inverters and a NAND latch.
+- First-cut comparator offset sigma was 1.77 mV: the latch pairs enter at 0.2 to 0.6 of their own offset.
+  Fix: latch devices sized from their measured offset sensitivities (compos, tt, 30 samples: 1.04 mV).
+- Latch pairs with L = 4u regenerated too slowly for the offset search's 60 ns window and gave false
+  offsets. Fix: L <= 1.5u.
+- A metastable SR latch at the operating point caused "timestep too small" in one mismatch sample. Fix:
+  `.nodeset` on OUTP / OUTN in the comparator benches.
+- `.noise` after a `save` list failed with "no data saved". Fix: `delete all` before the noise run.
+
+## Residue amplifier, trim, bias, loop filter
+
+- R_B sized from n V_T ln K gave 0.28 uA: MP1 sits near moderate inversion. Fix: R_B from the simulated
+  bias current.
+- A plain NMOS mirror in the constant-gm core (drains at 0.85 V and 0.26 V) let the currents differ 17 to
+  40 %, with temperature; gain drift after trim reached 10 % at ff. Fix: cascoded mirror, MP1 / MP2 2u long.
+- 2u-long tail units dumped drain-side channel charge onto VB at each enable: VB fell 65 mV and the tail
+  current rose 1.8x during the store. Fix: 1u units at 0.8 uA/um.
+- rhigh loads to VSS put the output common mode at about 0.5 V (0.57 V at ff_hot), out of the pair's and
+  the NMOS switches' headroom. Fix: loads to a common node M driving NMOS sinks (common mode 0.33 to
+  0.35 V). NMOS bleeds tried first kicked their bias 30 to 37 mV and bent the trim curve to -37 / +18 %.
+- Sinks at W/L = 50 went into triode at ff_hot (5.8 % compression); at W/L = 10 the common mode reached
+  0.42 V and the pair's high side left saturation. Fix: W/L = 25 with 1.1 kohm degeneration.
+- Sink degeneration resistors of 2u x 1.6u gave about 0.5 mV of offset. Fix: 4u x 3.2u (sigma 0.34 mV).
+- Store switches of 12u / 0.2u drove the floating pair's common mode 0.3 V below VSS at the break. Fix:
+  4u and 2u at 0.13u.
+- A 0.16u tail reference diode against 1u units moved the mirror ratio -26 / +31 % over corners. Fix: all
+  fingers 0.25u wide. A 0.5u-long reference gave 10 % sigma of untrimmed gain. Fix: 1u long.
+- The pair's Cgd Miller effect and gate charge took 5 to 9 % of the residue off the floating top plates.
+  Fix: 0.2 pF cap_cmim from each input to its in-phase output.
+- A +-25 % tail range gave only -16 / +12 % of gain (gm/ID and output resistance fall with current).
+  Fix: 20 fixed + 0..31 units.
+- ngspice `option temp` set before `reset` is undone by the header's `.temp`. Fix: set it after `reset`.
+
+## Controller
+
+- ngspice's Verilator shim reads an output bit with a shift of a 32-bit integer: bits 32 and up of the
+  55-bit output came back scrambled. Fix: two output ports of 24 and 31 bits (the instance is unchanged).
+- Verilator never reset flip-flops whose gated clock is off while RST_N is held low from t = 0. Fix: every
+  reset value is 0.
+- ABC remapped the output decode into XOR-like cones, and RST glitched at P5 rise in the gate-level run.
+  Fix: the decode mapped gate for gate, with a ternary static-hazard check over the bench's transitions.
+- Clock gates of the kit (lgcp) and a free negedge flip-flop cost about 0.5 uW. Fix: one-cell
+  CLK-qualified gates (nor2b) and a latch for the P6-fall events.
+- Icarus cannot compile the kit's specify blocks. Fix: a generated functional copy of the cells with
+  10 ps a gate, which also avoids zero-delay gated-clock races.
+- A linear RA in the behavioural bench left an overloaded loop stuck at code 0. Fix: the bench's RA
+  output clips at +-0.4 V, as the transistor RA does; the model must carry that limit too.
+- Worst-case offsets with 4 % gain error end a pass at code 31. Fix: the bench compares CAL_FAIL with its
+  own search model instead of expecting it to stay 0.
