@@ -93,7 +93,7 @@ module ctrl (
   logic       npar;       // 1 - n mod 2: a normal conversion shares and stores Cr2 when 1, Cr3 when 0
   logic       nrm;        // 1 normal conversion, 0 calibration-style (calibration, probe, reset)
   logic       sa;         // calibration-style: share a +s store (pass A switching), else -s
-  logic       st;         // calibration-style: store +s (PD) in P5, else -s (ND)
+  logic       st;         // calibration-style: store +s (PD) from P6, else -s (ND)
   logic       stp;        // TEST 11: this normal conversion adds the one-unit residue step
   logic [5:1] d;          // SAR decisions; d[3] is also the calibration decision
   logic [4:0] ta;         // T_A
@@ -272,8 +272,9 @@ module ctrl_out (
   wire cal = ~nrm;
   wire par = ~npar, np = npar;      // pair: Cr3 when par
 
-  // RST: P0 | calibration P4
-  assign RST = (n3 & n0) | (cal & q3 & q0);
+  // RST: P0 | calibration P4..P5 (two phases: a group coming back from VREFP reaches VCM only
+  // through the NMOS VCM switch, slow at ss_cold; one phase left it moving after the reset)
+  assign RST = (n3 & n0) | (cal & q3 & q1);
   // SMP: normal P0
   assign SMP = run & nrm & n3 & n0;
 
@@ -291,9 +292,9 @@ module ctrl_out (
   wire xp = stp | d[5];                                      // P side to VREFP at P6
   wire xn = stp | ~d[5];
   assign PM[4] = (nrm & q0) | (nrm & q1) | (nrm & q3 & ~xp) | (cal & ~st) | (cal & n3) |
-                 (cal & q0 & q1);
+                 (cal & q1);
   assign NM[4] = (nrm & q0) | (nrm & q1) | (nrm & q3 & ~xn) | (cal & st) | (cal & n3) |
-                 (cal & q0 & q1);
+                 (cal & q1);
 
   // UP / DN: normal from the decision rise to P0 rise; calibration group 1, 0 of the P side P1..P3
   assign PUP[3] = (nrm & d[1] & q1) | (nrm & d[1] & q3);     // P2..P7
@@ -312,9 +313,9 @@ module ctrl_out (
   assign NDN[0] = nrm & d[4] & n0 & q3;
   assign PDN[0] = (nrm & ~d[4] & n0 & q3) | (cal & sa & q0 & n3);
   assign NUP[0] = nrm & ~d[4] & n0 & q3;
-  // half-LSB unit: normal P6..P7 (TEST 11 step: both), calibration P5..P7 on the storing side
-  assign PD = (nrm & xp & n1 & q3) | (cal & st & n0 & q3);
-  assign ND = (nrm & xn & n1 & q3) | (cal & ~st & n0 & q3);
+  // half-LSB unit: normal P6..P7 (TEST 11 step: both), calibration P6..P7 on the storing side
+  assign PD = (nrm & xp & n1 & q3) | (cal & st & n1 & q3);
+  assign ND = (nrm & xn & n1 & q3) | (cal & ~st & n1 & q3);
 
   // loop filter: share P1 rise .. P6 fall, reset P6 fall .. P7 rise, store P7 (R1)
   assign SH1  = (q0 & ~lr) | (q2 & ~lr);                     // P1..P6, until lr

@@ -23,7 +23,7 @@
 //   smp_rst  : SMP only with RST (bottom-plate sampling)
 //   lf_excl  : no share (SH*) with a store (STO*) or a reset (LR*); no LR with STO; SH2X, SH3X,
 //              SH2S pairwise exclusive
-//   rst_sh   : RST with a share only in P4 of a calibration-style conversion
+//   rst_sh   : RST with a share only in P4..P5 of a calibration-style conversion
 //   windows  : STO only in P7, LR only in the low half of P6 (or in reset), SH only from P1 to
 //              the P6 fall, COMP_CLK only while CLK is low
 //   ra_en    : RA_EN exactly when STO1
@@ -268,7 +268,7 @@ module ctrl_tb;
       x.raen = p == 7;
       x.compclk = p >= 1 && p <= 5 && h == 1;
     end else begin
-      x.rst = p == 0 || p == 4;
+      x.rst = p == 0 || p == 4 || p == 5;
       x.pm = 5'b11111;
       x.nm = 5'b11111;
       if (p >= 1 && p <= 3) begin
@@ -279,7 +279,7 @@ module ctrl_tb;
         x.pup[1] = !sa;
         x.pup[0] = !sa;
       end
-      if (p >= 5) begin
+      if (p >= 6) begin
         x.pd = st;
         x.nd = !st;
         x.pm[4] = !st;
@@ -382,7 +382,7 @@ module ctrl_tb;
     p = r % 8;
     n = r / 8;
     kind = conv_kind(n);
-    if (anysh && o_rst && !(kind != 0 && p == 4)) v_rstsh++;
+    if (anysh && o_rst && !(kind != 0 && (p == 4 || p == 5))) v_rstsh++;
     if (anysto && p != 7) v_win++;
     if (anylr && !(p == 6 && h == 1)) v_win++;
     if (anysh && !((p >= 1 && p <= 5) || (p == 6 && h == 0))) v_win++;
@@ -631,7 +631,7 @@ module ctrl_tb;
     check("bottoms: one connection a group", v_bottoms == 0, $sformatf("%0d", v_bottoms));
     check("smp_rst: SMP only with RST", v_smp == 0, $sformatf("%0d", v_smp));
     check("lf_excl: share/store/reset exclusive", v_lf == 0, $sformatf("%0d", v_lf));
-    check("rst_sh: RST with a share only in calibration P4", v_rstsh == 0,
+    check("rst_sh: RST with a share only in calibration P4..P5", v_rstsh == 0,
           $sformatf("%0d", v_rstsh));
     check("windows: STO P7, LR P6 low, SH P1..P6 fall, COMP_CLK low", v_win == 0,
           $sformatf("%0d", v_win));

@@ -25,11 +25,14 @@ each block's list. Figures name the bench and corner that showed them.
   vdd; signoff writes it.
 - Two `signoff sim` runs of one bench shared and emptied one output folder. Fix: `--out` for each
   parallel run while designing.
-- The converter transient stopped with "timestep too small" (dc at tt, 48.6 us; cal at tt, 27.0 us) with
-  relaxed tolerances (reltol 2e-3 with abstol 1e-10 / chgtol 1e-13; then abstol / chgtol alone). Default
-  tolerances passed but took 14.6 minutes for the dc bench. Fix: gear, abstol 1e-10, chgtol 1e-13 and
-  cshunt 1e-16 (a tiny capacitance on every node; no node in these cells is meant to be without one):
-  the cal bench at tt then ran through in 3.0 minutes.
+- The converter transient stopped with "timestep too small" (step 2.5e-20 s) about 14 ns after a
+  falling clock edge, at the same instant in repeated runs (dc at tt 48.6 us, cal at tt 27.0 us,
+  untrimmed at tt 36.9 us), whatever the tolerances (reltol 2e-3, abstol / chgtol, cshunt 1e-16,
+  itl4 = 100 were tried; default tolerances happened to pass the dc run, in 14.6 minutes). Cause: the
+  d_cosim instance had delay = 0, below the model's limit of 1 ps (ngspice said so at load). Fix: an
+  output delay of 100 ps; the untrimmed run at tt then went through (build/scratch trial, same cells).
+  The decks keep gear with abstol 1e-10, chgtol 1e-13 and cshunt 1e-16 (a tiny capacitance on every
+  node), which took the cal bench at tt to 3.0 minutes.
 - The two calibration passes found different trims at ss_cold (pass A 29, pass B 19; the probe then
   read +2.8 %). Cause: an 800 um2 decoupling capacitor on the tail mirror's gate VB. Each enable pulls
   the tail devices' channel charge off VB; with the capacitor VB recovered over several conversions, so
@@ -99,3 +102,26 @@ each block's list. Figures name the bench and corner that showed them.
   output clips at +-0.4 V, as the transistor RA does; the model must carry that limit too.
 - Worst-case offsets with 4 % gain error end a pass at code 31. Fix: the bench compares CAL_FAIL with its
   own search model instead of expecting it to stay 0.
+- The calibration probe at tt read -2.4 % with the trim at code 8 while code 9 gave +0.5 %: the trim step
+  was about 3.2 % of gain a code around the calibrated code (the plan counted on 1.25 %), and each
+  two-pass search ends on the largest code below its crossing, so the mean of T_A and T_B is half a code
+  low on average. Rounding (T_A + T_B + 1)/2 instead centred the transistor result but put four of the
+  controller bench's 3-sigma offset cases 1.7 codes from the ideal (one pass saturating at 31), so the
+  plan's round((T_A + T_B)/2) stays. Open: a finer trim step (a sixth bit, or less mismatch in the
+  tail's reference so that a narrower range suffices); until then the trimmed gain error is within
+  +-3 % only by about one code step (pending list).
+- After VB lost its decoupling capacitor, each store's kick raised the stored gain at code 16 by about
+  22 % (untrimmed bench at tt: +24 %) and calibration ended at code 8, leaving little range below. Fix:
+  tail units of nine fingers instead of eleven (0.82 of the current); calibration then ended at codes
+  15 / 17 / 18 at tt / ss_cold / ff_hot (cal bench, one run each), and code 16 reads +6.0 % at tt.
+- Found in the first full sign-off run, cal at ss_cold with mismatch, samples 4 to 6: -5.3, -10.8
+  and -13.2 %): the stored +-s depended on the previous calibration conversion (ss_cold sample 6: -26.5
+  instead of -22.2 mV after a -s conversion, +18.0 instead of +22.2 mV). Cause, from the node voltages:
+  in calibration the bottoms return to VCM only through the NMOS VCM switches (SMP stays open), and a
+  group coming back from VREFP sees Vgs = VDD - VCM = 0.58 V at ss_cold, near threshold with a slow
+  sample; the three units switched up in a -s conversion are still moving when the top-plate reset of
+  P4 ends. Fix: the top reset of a calibration conversion holds through P4 and P5 and the half-LSB step
+  moves to P6 rise (rtl/ctrl.sv, tests/ctrl_tb.sv, docs/interfaces.md); the same 8 samples at ss_cold
+  then read -3.01 to +0.68 % (`signoff sim signoff/nova_hush.toml cal --corner ss_cold --samples 8`).
+  Still open: a VCM switch that conducts near mid-rail at 1.08 V (normal conversions take the bottoms
+  from VIN to VCM through it at P1).

@@ -130,8 +130,8 @@ The pair stored in conversion n is shared (crossed) in conversion n + 2: Cr2 and
 | P0 | RST = 1; SMP = 0, all M = 1 (bottoms at VCM: zero input) |
 | P1 rise | RST = 0; SH1 = 1, SH2S = 1 (straight); pass A: PDN1 = PDN0 = 1 (3 units down, top = 3 (g - 1) s); pass B: PUP1 = PUP0 = 1; those PM = 0 |
 | P3 fall | COMP_CLK rises: the one decision of this conversion (pass B inverts it) |
-| P4 rise | RST = 1 (top plates and the attached Cr1, Cr2 to VCMT); the 3 units back to VCM; T = the next trial code (the decision is read at this rise) |
-| P5 rise | RST = 0; pass A: PD = 1 (+s); pass B: ND = 1 (-s) |
+| P4 rise | RST = 1 for P4 and P5 (top plates and the attached Cr1, Cr2 to VCMT); the 3 units back to VCM; T = the next trial code (the decision is read at this rise) |
+| P6 rise | RST = 0; pass A: PD = 1 (+s); pass B: ND = 1 (-s) |
 | P6 fall | SH = 0; LR1 = LR2 = 1 |
 | P7 rise | STO1 = STO2 = 1, RA_EN = 1 (the store runs at the T set in P4) |
 
