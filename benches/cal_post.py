@@ -40,12 +40,7 @@ def run():
     slope = np.polyfit(s_k, v_next, 1)[0]
     g = 1.0 + slope / 3.0
     s_unit = (s_k[pos].mean() - s_k[neg].mean()) / 2.0
-    g0 = (vref - 0.5) / (2.0 * s_unit)
-    ro.emit("gain_err_pct", 100.0 * (g - 1.0))
-    ro.emit("loop_g", g)
-    ro.emit("g0_ratio", g0)
-    ro.emit("ra_gain", g * g0)
-    ro.emit("s_mv", 1e3 * s_unit)
+    ro.emit_gain(g, s_unit, vref)
     ro.emit("probe_pairs", len(s_k))
     ro.emit("trim", ro.trim_code(c, t[-1], vdd))
     ro.emit("cal_fail", float(ro.at(t, c["calfail"], t[-1])[0] > 0.5))

@@ -119,6 +119,17 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def emit_gain(g, s_unit, vref, vcm=0.5):
+    """The loop gain g = G/G0 and what follows from it. One unit on one side moves the top plates by
+    s_unit = (VREFP - VCM) Cu / C_S, so G0 = C_S / C_LF = (VREFP - VCM) / (2 s_unit) (C_LF = 2 Cu)."""
+    g0 = (vref - vcm) / (2.0 * s_unit)
+    emit("gain_err_pct", 100.0 * (g - 1.0))
+    emit("loop_g", g)
+    emit("g0_ratio", g0)
+    emit("ra_gain", g * g0)
+    emit("s_mv", 1e3 * s_unit)
+
+
 def main(fn):
     try:
         fn()

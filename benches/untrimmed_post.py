@@ -34,12 +34,7 @@ def run():
     p6 = np.array([s for s, _ in st]) - ro.T_CLK   # P6 rise: one phase before the store
     step = ro.at(t, top, p6 + 0.5 * ro.T_CLK - 10e-9) - ro.at(t, top, p6 - 10e-9)
     s_unit = np.mean(np.abs(step))
-    g0 = (vref - 0.5) / (2.0 * s_unit)
-    ro.emit("gain_err_pct", 100.0 * (g - 1.0))
-    ro.emit("loop_g", g)
-    ro.emit("g0_ratio", g0)
-    ro.emit("ra_gain", g * g0)
-    ro.emit("s_mv", 1e3 * s_unit)
+    ro.emit_gain(g, s_unit, vref)
     ro.emit("points", len(n))
     ro.emit("trim", ro.trim_code(c, t[-1], vdd))
 

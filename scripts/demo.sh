@@ -4,6 +4,6 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 vin=${VIN:-0.03}
-signoff sim signoff/nova_hush.toml dc --corner tt --at vin="$vin"
+signoff sim signoff/nova_hush.toml dc --corner tt --samples 0 --at vin="$vin"
 run=$(ls -d build/signoff/nova_hush.sim.dc/spec/dc/tt* | head -n 1)
 python3 scripts/demo_words.py "$run/wave.txt" "$vin"
