@@ -70,7 +70,8 @@ Block benches (`signoff sim signoff/blocks.toml BENCH --corner C`):
 | drv_timing | make 3.2 to 4.0 ns, break 0.3 to 0.8 ns; drv_late breaks 1.5 to 2.1 ns after drv and 0.8 ns or more before any make (three corners) | this commit |
 | comp_char, compos | decision 19 / 22 / 19 ns at 1 mV (tt / ss_cold / ff_hot); 1.24 uW at tt; noise estimate 0.20 mV rms; offset sigma 1.04 mV (30 samples, tt) | this commit |
 | cdac_settle, ss_cold | sampling 13.2 time constants in P0; largest DAC-step error 1.9 mV at the decision | this commit |
-| ra_store | settled fraction 0.956 / 0.868 / 0.997, 3.1 / 2.0 / 5.8 time constants; gain against code monotonic; hold droop 0.0066 LSB at ff_hot; offset sigma 0.34 mV (16 samples) | before VB lost its decoupling capacitor and the units went from eleven to nine fingers; not rerun |
+| ra_store, tt | stored gain 11.90 at +-s (code 16), settled fraction 0.991 (4.7 time constants), compression 2.40 % at +-s, 25.9 pJ a store, RA 13.3 uW and bias 0.76 uW at 512 kS/s; gain against code 0..31 monotonic, 6.81 to 15.72 (-42.8 / +32.2 % of code 16, about 0.3 a code) | this commit (run 2026-12-20) |
+| ra_store, three corners | settled fraction 0.956 / 0.868 / 0.997, 3.1 / 2.0 / 5.8 time constants; hold droop 0.0066 LSB at ff_hot; offset sigma 0.34 mV (16 samples, tt) | before VB lost its decoupling capacitor and the units went from eleven to nine fingers; not rerun |
 | ra_start, ss_cold | RA tail within 0.5 % 4.1 us after a 10 us supply ramp | this commit |
 
 ## Use
