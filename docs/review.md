@@ -7,7 +7,7 @@ or the pending row that says it does not yet. "Run" names the command and corner
 | R | finding, in short | covered by | state |
 |---|---|---|---|
 | R1 | makes waited half a period; the store could not fit in P7 | tests/ctrl_tb.sv checks every half period against the phase tables (store only in P7, reset only in P6 low, shares only P1..P6 fall, no share with a store or reset, RST with a share only in the calibration's P4); benches/drv_timing.sp shows break before make at three corners (`signoff sim ... drv_timing`, tt / ss_cold / ff_hot: breaks 0.3 to 0.8 ns, makes 3.2 to 4.0 ns, drv_late's break 1.5 to 2.1 ns after drv's, 0.8 ns or more before any make); the cal bench reads the stored charge | covered at tt; the drivers at three corners |
-| R2 | the RA could not settle in the store window; settled fraction moved beyond the trim | benches/ra_store.sp: settled fraction 0.956 / 0.868 / 0.997 (3.1 / 2.0 / 5.8 time constants) at tt / ss_cold / ff_hot, 23 pJ a store at tt; untrimmed row | covered; ss_cold sits at the plan's lower limit of 2 time constants |
+| R2 | the RA could not settle in the store window; settled fraction moved beyond the trim | benches/ra_store.sp: settled fraction 0.956 / 0.868 / 0.997 (3.1 / 2.0 / 5.8 time constants) at tt / ss_cold / ff_hot, 23 pJ a store at tt, before the bias lost its decoupling capacitor; with the final cells at tt 0.991 (4.7 time constants), 25.9 pJ (ss_cold and ff_hot not rerun); untrimmed row | covered; ss_cold sits at the plan's lower limit of 2 time constants |
 | R3 | trim range did not close | benches/ra_store.sp gain against code 0..31 at three corners, monotonic, -38 / +28 % at tt, -34 / +19.8 % at ff_hot (short of +20 % by 0.2 %); rows ra_gain_untrimmed and ra_gain_trimmed with mismatch samples | partly: both rows ran with 8 samples at three corners (README); the untrimmed spread (-5.7 .. +16.2 %) is beyond the plan's 10 % and ff_hot's top of range was +19.8 % (pending) |
 | R4 | a hard-wired dummy put the mean word at vin/LSB + 16 | tests/ctrl_tb.sv checks the final DAC level (w - 15.5) LSB for every word; dc bench at vin = -0.6, 0.03, 0.6 V | covered: dc_error within -0.0425 .. +0.0875 LSB in 53 of 54 runs over three corners and six samples (sign-off run of 2026-12-20); one run stopped in ngspice (pending) |
 | R5 | calibration shared Cr2 crossed only | cells/lf_switch.spice has SH2S and SH2X, both gates always present; cal bench probe at tt reads g near 1 | covered at tt |
