@@ -1,7 +1,7 @@
 * cdac_settle: sampling, top reset and DAC-step settling of a differential CDAC pair through its drivers
 * Two cdac sides, every control through drv (SMP through drv_late) from ideal logic edges (50 ps).
 * Inputs from 100-ohm sources: VINP = 0.55 V (the worst TG point at ss_cold), VINN = 0.45 V.
-* The loop-filter capacitors attached from P1 to P6 (Cr1 4 pF + Cr2 2 pF a side, second plates joined)
+* The loop-filter capacitors attached from P1 to P6 (Cr1 5.2 pF + Cr2 2.6 pF a side, second plates joined)
 * are ideal capacitors here, attached for the whole run (more load on the reset than in the converter).
 * Sequence (ns): 0..20 previous DAC state (P bottoms at VREFN, N at VREFP, top at VCMT);
 * P0 20..264: RST, SMP; P1 264: bottoms to VCM; P2 508: group 3, d = 1 (P up, N down);
@@ -23,10 +23,10 @@ vsn sn 0 0.45
 rsp sp vinp 100
 rsn sn vinn 100
 * loop-filter capacitors on the top plates (ideal), joined second plates held weakly at VCMT
-cr1p topp j1 4p
-cr1n topn j1 4p
-cr2p topp j2 2p
-cr2n topn j2 2p
+cr1p topp j1 5.2p
+cr1n topn j1 5.2p
+cr2p topp j2 2.6p
+cr2n topn j2 2.6p
 rj1 j1 vcmt 1g
 rj2 j2 vcmt 1g
 

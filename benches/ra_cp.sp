@@ -21,7 +21,7 @@ XS vtp vtn rap ran c1p c1n j1 c2p c2n j2 c3p c3n j3 sh sh off off off off off of
 + vcmt vdda 0 lf_switch
 XC c1p c1n j1 c2p c2n j2 c3p c3n j3 lf_caps
 * one unit alone
-XU u 0 cap_cmim w=25.82u l=25.82u
+XU u 0 cap_cmim w=29.39u l=29.39u
 .control
 set num_threads=1
 ac lin 1 1e6 1e6

@@ -17,9 +17,9 @@ VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VCMT vcmt 0 0.3
 
-* ---- top plates: 16 pF each, set through ideal switches while SET is high
-CTP vtp 0 16p
-CTN vtn 0 16p
+* ---- top plates: 20.8 pF each, set through ideal switches while SET is high
+CTP vtp 0 20.8p
+CTN vtn 0 20.8p
 VUP up 0 dc 0.3 pwl(0 '0.3-u/2' '2*tconv' '0.3-u/2' '2*tconv+1n' '0.3+u/2' '3*tconv' '0.3+u/2'
 + '3*tconv+1n' '0.3-u/2')
 VUN un 0 dc 0.3 pwl(0 '0.3+u/2' '2*tconv' '0.3+u/2' '2*tconv+1n' '0.3-u/2' '3*tconv' '0.3-u/2'

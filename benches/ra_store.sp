@@ -6,7 +6,7 @@
 * the input-referred offset of a store; energy of one store and the
 * RA's average power at 512 kS/s; bias power; output levels; gain against trim code 0..31; the
 * hold droop of a stored Cr2 over two conversions.
-* The top plates are stood in for by 16 pF (C_DAC) a side, set to VCMT +- u/2 by ideal bench
+* The top plates are stood in for by 20.8 pF (C_DAC = 16 Cu) a side, set to VCMT +- u/2 by ideal bench
 * switches that open before the store: the RA inputs float on the DAC as in the converter.
 * Timing (docs/interfaces.md): LR at P6 fall (+3 ns make) to P7 rise (+0.5 ns break); STO and
 * the RA enable from P7 rise (+3 ns) to the next P0 rise (+0.5 ns). Conversions 1, 3 store -u,
@@ -27,9 +27,9 @@ VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VCMT vcmt 0 0.3
 
-* ---- top plates: 16 pF each, set through ideal switches while SET is high
-CTP vtp 0 16p
-CTN vtn 0 16p
+* ---- top plates: 20.8 pF each, set through ideal switches while SET is high
+CTP vtp 0 20.8p
+CTN vtn 0 20.8p
 VUP up 0 dc 0.3 pwl(0 '0.3-u/2' '2*tconv' '0.3-u/2' '2*tconv+1n' '0.3+u/2' '3*tconv' '0.3+u/2'
 + '3*tconv+1n' '0.3-u/2')
 VUN un 0 dc 0.3 pwl(0 '0.3+u/2' '2*tconv' '0.3+u/2' '2*tconv+1n' '0.3-u/2' '3*tconv' '0.3-u/2'
