@@ -1,10 +1,11 @@
 # nova-hush: build the controller's co-simulation model, run the demo, run the whole sign-off.
 #   make build   the controller (rtl/) as a d_cosim library for ngspice: build/cosim/ctrl_cosim.so
 #   make demo    the converter at tt on a DC input: calibration, the trim found and a few words
+#   make layout  the drawn blocks' layouts from their Magic scripts (layout/): build/layout/lf_caps.gds
 #   make test    the whole sign-off: signoff run signoff/nova_hush.toml (last line SIGNOFF PASS/OPEN/FAIL)
 #   make ctrl    the controller's self-checking bench alone
 
-.PHONY: all build demo test ctrl lock clean
+.PHONY: all build layout demo test ctrl lock clean
 
 all: build
 
@@ -13,10 +14,21 @@ build: build/cosim/ctrl_cosim.so
 build/cosim/ctrl_cosim.so: rtl/ctrl.sv rtl/ctrl_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
 
+# Magic draws each layout from its script; the GDS is built, never committed.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/lf_caps.gds
+
+build/layout/lf_caps.gds: layout/lf_caps.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lf_caps.tcl < /dev/null > build/layout/lf_caps.log 2>&1
+	grep -q "written to $@" build/layout/lf_caps.log || { cat build/layout/lf_caps.log; rm -f $@; exit 1; }
+
 demo: build
 	bash scripts/demo.sh
 
-test: build
+test: build layout
 	signoff run signoff/nova_hush.toml
 
 ctrl:
