@@ -2,10 +2,11 @@
 #   make build   the controller (rtl/) as a d_cosim library for ngspice: build/cosim/ctrl_cosim.so
 #   make demo    the converter at tt on a DC input: calibration, the trim found and a few words
 #   make layout  the drawn blocks' layouts from their Magic scripts (layout/): build/layout/lf_caps.gds
+#   make png     the layout pictures in docs/ (KLayout), committed with their generator scripts/layout_png.py
 #   make test    the whole sign-off: signoff run signoff/nova_hush.toml (last line SIGNOFF PASS/OPEN/FAIL)
 #   make ctrl    the controller's self-checking bench alone
 
-.PHONY: all build layout demo test ctrl lock clean
+.PHONY: all build layout png demo test ctrl lock clean
 
 all: build
 
@@ -24,6 +25,11 @@ build/layout/lf_caps.gds: layout/lf_caps.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lf_caps.tcl < /dev/null > build/layout/lf_caps.log 2>&1
 	grep -q "written to $@" build/layout/lf_caps.log || { cat build/layout/lf_caps.log; rm -f $@; exit 1; }
+
+png: docs/lf_caps_layout.png
+
+docs/lf_caps_layout.png: build/layout/lf_caps.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/lf_caps.gds -rd cell=lf_caps -rd png=$@
 
 demo: build
 	bash scripts/demo.sh

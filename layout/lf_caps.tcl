@@ -27,7 +27,7 @@
 #     grounded shields: C1 has two tracks, C2 and C3 one;
 #   - each unit reaches its track by one TopMetal1 stub; C1's units pair up across the channel with a
 #     jumper of the channel's full height (two of them), C2's and C3's stubs add up to that height once.
-# The units are spaced (4 um of Metal5 between plates) and joined by metal: the kit's LVS does not
+# The units are spaced (4 um between Metal5 plates, 11.24 um across the centre gap) and joined by metal: the kit's LVS does not
 # extract MIM capacitors that abut (IHP-Open-PDK issue "LVS behaviour with parallel MIM Capacitors").
 # Dummies: the same unit, its top plate shorted to its bottom plate (TopVia1), all joined in a ring
 # with the channels' shields and tied to the substrate (VSS at the top level) by four p+ taps. The
@@ -41,14 +41,17 @@ set cu_w   29.39            ;# Cu: 1.3 pF at 1.5 fF/um2 (cells/lf_caps.spice)
 set hp     15.295           ;# half the Metal5 bottom plate (MIM + 0.6 um each side, MIM.c)
 set htm    14.495           ;# half the TopMetal1 top plate (the generator's MIM contact: MIM - 0.2 um)
 set pitch  34.59            ;# 30.59 um plate + 4 um gap, in x and between rows of a half
+set gcen   11.24            ;# centre gap: a grounded TopMetal1 line 1.64 um wide with 5.6 um to the top
+                            ;# plates each side, as far as the dummies are from the outer columns' plates
 set gmid   8.0              ;# middle gap (J2, J3 tracks)
 set gch    36.0             ;# P and N channels: nine 2 um TopMetal2 lines at 2 um spacing (TM2.b), 1 um margins
 set tw     2.0              ;# track, stub and spine width (TM2.a = 2.0, TM1.a = 1.64)
 
 # column centres, x = -1..4, centre gap at x = 0
-foreach i {-1 0 1 2 3 4} {
-    set cx($i) [expr {($i - 1.5) * $pitch}]
-}
+set cx(2) [expr {$gcen / 2 + $hp}]
+set cx(3) [expr {$cx(2) + $pitch}]
+set cx(4) [expr {$cx(3) + $pitch}]
+foreach i {2 3 4} { set cx([expr {3 - $i}]) [expr {-$cx($i)}] }
 # row centres, y = -1..4: rows 2 and 1 border the middle gap, rows 3 and 0 lie across the channels
 set cy(2)  [expr {$gmid / 2 + $hp}]
 set cy(3)  [expr {$cy(2) + 2 * $hp + $gch}]
@@ -210,10 +213,14 @@ proc bridge {kind dir x y gap} {
 set gap [expr {$pitch - 2 * $hp}]
 foreach j {-1 4} {
     foreach i {-1 0 1 2 3} {
+        set i1 [expr {$i + 1}]
         set kind [expr {$i in {-1 1 3} ? "m6" : "full"}]
-        bridge $kind x [expr {($cx($i) + $cx([expr {$i + 1}])) / 2}] $cy($j) $gap
+        bridge $kind x [expr {($cx($i) + $cx($i1)) / 2}] $cy($j) [expr {$cx($i1) - $cx($i) - 2 * $hp}]
     }
 }
+# The centre gap's grounded line: Cr1's top plates face it on the side where Cr2's and Cr3's face
+# a dummy, so each unit of each capacitor sees ground on one side (it joins the two m6 bridges).
+r m6 -0.82 $cy(-1) 0.82 $cy(4)
 foreach i {-1 4} {
     foreach j {-1 0 1 2 3} {
         set j1 [expr {$j + 1}]
