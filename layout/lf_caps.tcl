@@ -27,8 +27,9 @@
 #     grounded shields: C1 has two tracks, C2 and C3 one;
 #   - each unit reaches its track by one TopMetal1 stub; C1's units pair up across the channel with a
 #     jumper of the channel's full height (two of them), C2's and C3's stubs add up to that height once.
-# The units are spaced (4 um between Metal5 plates, 11.24 um across the centre gap) and joined by metal: the kit's LVS does not
-# extract MIM capacitors that abut (IHP-Open-PDK issue "LVS behaviour with parallel MIM Capacitors").
+# The units are spaced (4 um between Metal5 plates, 11.24 um across the centre gap) and joined by
+# metal: the kit's LVS does not extract MIM capacitors that abut (IHP-Open-PDK issue "LVS behaviour
+# with parallel MIM Capacitors").
 # Dummies: the same unit, its top plate shorted to its bottom plate (TopVia1), all joined in a ring
 # with the channels' shields and tied to the substrate (VSS at the top level) by four p+ taps. The
 # extraction finds each dummy with both plates on one net, and LVS drops such shorted dummies.
