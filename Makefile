@@ -3,7 +3,8 @@
 #   make demo    the converter at tt on a DC input: calibration, the trim found and a few words
 #   make layout  the drawn blocks' layouts from their Magic scripts (layout/): build/layout/lf_caps.gds
 #   make png     the layout pictures in docs/ (KLayout), committed with their generator scripts/layout_png.py
-#   make test    the whole sign-off: signoff run signoff/nova_hush.toml (last line SIGNOFF PASS/OPEN/FAIL)
+#   make test    the whole sign-off: each drawn block's configuration (signoff/lf_caps.toml), then
+#                signoff run signoff/nova_hush.toml (its last line is the verdict: SIGNOFF PASS/OPEN/FAIL)
 #   make ctrl    the controller's self-checking bench alone
 
 .PHONY: all build layout png demo test ctrl lock clean
@@ -34,7 +35,11 @@ docs/lf_caps_layout.png: build/layout/lf_caps.gds scripts/layout_png.py
 demo: build
 	bash scripts/demo.sh
 
+BLOCKS = lf_caps
+
 test: build layout
+	@for b in $(BLOCKS); do echo "==== signoff run signoff/$$b.toml"; signoff run signoff/$$b.toml || exit 1; done
+	@echo "==== signoff run signoff/nova_hush.toml"
 	signoff run signoff/nova_hush.toml
 
 ctrl:

@@ -44,6 +44,14 @@ each block's list. Figures name the bench and corner that showed them.
 
 ## CDAC, comparator, drivers
 
+- The first-cut unit capacitor (1.0 pF) missed the specification's -76 dBc of in-band mismatch
+  distortion: harmonics 2 to 8 of a -2 dBFS tone at the 3-sigma draw (0.135 % quantile of 1000 seeded
+  draws) were -75.9, -75.1 and -75.2 dBc in three sets of draws (model/cdac_mismatch.py, 2026-12-20).
+  One set's quantile is about its second-worst draw and moves by about 0.9 dB between sets: 1.2 pF met
+  -76 dBc in one set (-76.7) and missed in the two others (-75.8, -76.0). Fix: Cu = 1.3 pF, the smallest
+  on a 0.1 pF grid that meets in all three sets (worst -76.19 dBc); every CDAC switch width per unit and
+  the top reset scaled by 1.3 so that settling in time constants is unchanged.
+
 - At ss_cold an lv transmission gate near 0.55 V is about 80 kohm um (Vtn + Vtp near VDD). Fix: input
   switch 4u + 4u a unit; the VCM switch NMOS only (a PMOS adds 5 to 7 % of conductance there).
 - A VCM switch of 0.6u a unit left a 56 mV (0.9 LSB) step error at ss_cold: the groups held at VCM carry
