@@ -133,3 +133,23 @@ each block's list. Figures name the bench and corner that showed them.
   then read -3.01 to +0.68 % (`signoff sim signoff/nova_hush.toml cal --corner ss_cold --samples 8`).
   Still open: a VCM switch that conducts near mid-rail at 1.08 V (normal conversions take the bottoms
   from VIN to VCM through it at P1).
+
+## Layout
+
+- lf_caps, first draw: four unshielded tracks side by side in a routing channel. C2's and C3's tracks
+  each had two neighbouring tracks and each C1 track one, giving 16 fF from C1P to C2P; the extracted
+  parasitics came to 18.8 fF per C1 unit against 22.7 fF per C2 unit, about 0.3 % of ratio error (worked
+  out from the extracted netlist, not simulated). Fix: a grounded shield between every two tracks, every
+  track the block's full width, C1 with two tracks (twice the wire of C2 and C3): 24.3 against 24.7 fF a
+  unit.
+- The kit's Magic via generators (sg13g2::via1_draw .. via4_draw) read the box in internal units: called
+  in microns they refused ("Via1 width must be at least 0.2um"), the substrate taps got no via stack, and
+  the dummy ring and shields floated without any error. Fix: `units internal` around those calls.
+- Edge effect of 0.09 % in lf_caps: the outer columns (C2, C3) faced a grounded dummy on one side while
+  the centre units (C1) faced a unit of their own net. Fix: a grounded TopMetal1 line in a widened centre
+  gap, 5.6 um from the plates on either side; the ratio error at tt fell to 0.043 % (no mismatch).
+- The ratio row was refused by signoff because its deck never uses {vdd} (lf_caps has no supply). Fix: a
+  `reason` on the row. A row with `samples` and no `corners` ran at tt only. Fix: the three corners listed.
+- cap_cmim's top plate (PLUS) is TopMetal1, joined to the MIM by Vmim over a Metal5 bottom plate (the
+  kit's model file still says Metal3 in a comment); Magic's extraction puts the MIM (top) node first, and
+  LVS matched on that basis.
