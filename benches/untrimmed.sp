@@ -1,4 +1,4 @@
-nova-hush untrimmed: the loop gain g = G/G0 at the mid trim code, no calibration (TEST = 01, TRIM_IN = 16)
+nova-hush untrimmed: the loop gain g = G/G0 at the mid trim code, no calibration (TEST = 01, TRIM_IN = trim_in)
 * Row ra_gain_untrimmed (untrimmed.gain_err_pct, reported). Normal conversions of a DC input (0.03 V,
 * between two code centres, so the residues spread). benches/untrimmed_post.py regresses the top-plate
 * difference after the share (before the first decision) on 2 u[n-1] - u[n-2], the residues held during
@@ -21,14 +21,16 @@ RINP vinps vinp 100
 RINN vinns vinn 100
 VCLK clk 0 pulse(0 {vdd} {t_rel - 1u} 1n 1n {tck/2 - 1n} {tck})
 VRST rstn 0 pwl(0 0 {t_rel} 0 {t_rel + 100p} {vdd})
-* TEST = 01, TRIM_IN = 16
+* TEST = 01, TRIM_IN = trim_in: 16 (mid code) for the row; another code (`--at trim_in=T`) runs a trim
+* found elsewhere, as the converter-level drift check does (calibrate at one temperature, convert here)
+.param trim_in = 16
 VT1 test1 0 0
 VT0 test0 0 {vdd}
-VTR4 trim4 0 {vdd}
-VTR3 trim3 0 0
-VTR2 trim2 0 0
-VTR1 trim1 0 0
-VTR0 trim0 0 0
+VTR4 trim4 0 {vdd*floor(trim_in/16)}
+VTR3 trim3 0 {vdd*(floor(trim_in/8)-2*floor(trim_in/16))}
+VTR2 trim2 0 {vdd*(floor(trim_in/4)-2*floor(trim_in/8))}
+VTR1 trim1 0 {vdd*(floor(trim_in/2)-2*floor(trim_in/4))}
+VTR0 trim0 0 {vdd*(trim_in-2*floor(trim_in/2))}
 
 .options method=gear abstol=1e-10 chgtol=1e-13 cshunt=1e-16
 .save v(vtp) v(vtn) v(rstn) v(c_sto1) v(dvalid) v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
