@@ -10,7 +10,6 @@
 .param s = 22.7m
 .param u = 22.7m
 .param code = 16
-.param ton = 1
 
 * supplies: the RA and its trim on VDDA, the bias on VDDB (each measured alone)
 VDDA vdda 0 {vdd}
@@ -32,15 +31,15 @@ VSET set 0 dc 1 pulse(1 0 '6.4*tc' 0.2n 0.2n '1.6*tc-0.4n' tconv)
 
 * ---- switch gates (0 / vdd), edges 0.2 ns; the DC values serve the operating point: RA on,
 * outputs free, capacitor nodes reset to VCMT
-VLR lr 0 dc {vdd*ton} pulse(0 {vdd} '6.5*tc+3n' 0.2n 0.2n '0.5*tc-2.5n' tconv)
+VLR lr 0 dc {vdd} pulse(0 {vdd} '6.5*tc+3n' 0.2n 0.2n '0.5*tc-2.5n' tconv)
 VSTO1 sto1 0 dc 0 pulse(0 {vdd} '7*tc+3n' 0.2n 0.2n 'tc-2.5n' tconv)
 * Cr2 stores in conversions 0..3, Cr3 in conversion 4 (Cr2 then holds)
 VSTO2 sto2 0 dc 0 pulse(0 {vdd} '7*tc+3n' 0.2n 0.2n 'tc-2.5n' tconv 4)
 VSTO3 sto3 0 dc 0 pulse(0 {vdd} '4*tconv+7*tc+3n' 0.2n 0.2n 'tc-2.5n' tconv)
-VLR2 lr2 0 dc {vdd*ton} pulse(0 {vdd} '6.5*tc+3n' 0.2n 0.2n '0.5*tc-2.5n' tconv 4)
-VLR3 lr3 0 dc {vdd*ton} pulse(0 {vdd} '4*tconv+6.5*tc+3n' 0.2n 0.2n '0.5*tc-2.5n' tconv)
-VEN en 0 dc {vdd*ton} pulse(0 {vdd} '7*tc+3n' 0.2n 0.2n 'tc-2.5n' tconv)
-VENB enb 0 dc {vdd*(1-ton)} pulse({vdd} 0 '7*tc+3n' 0.2n 0.2n 'tc-2.5n' tconv)
+VLR2 lr2 0 dc {vdd} pulse(0 {vdd} '6.5*tc+3n' 0.2n 0.2n '0.5*tc-2.5n' tconv 4)
+VLR3 lr3 0 dc {vdd} pulse(0 {vdd} '4*tconv+6.5*tc+3n' 0.2n 0.2n '0.5*tc-2.5n' tconv)
+VEN en 0 dc {vdd} pulse(0 {vdd} '7*tc+3n' 0.2n 0.2n 'tc-2.5n' tconv)
+VENB enb 0 dc {vdd} pulse({vdd} 0 '7*tc+3n' 0.2n 0.2n 'tc-2.5n' tconv)
 VOFF off 0 0
 
 * ---- trim code: Tk = bit k of code, TkB its complement
@@ -68,7 +67,9 @@ XC c1p c1n j1 c2p c2n j2 c3p c3n j3 lf_caps
 BTEMP tnode 0 v = temper
 .control
 set num_threads=1
-set g0v = 11.55
+* G0 ~11.35: 11 + 8 C_p / C_DAC with C_DAC = 20.8 pF and C_p ~0.45 pF (an estimate: the RA's own
+* share of C_p is 0.27 pF, benches/ra_cp.sp); the drift in % hardly depends on it
+set g0v = 11.35
 let s = 22.7e-3
 let tcv = 1.953125e-6
 let x = 2*tcv + 60e-9
@@ -93,6 +94,7 @@ set k = 0
 while $k < 32
   alterparam code = $k
   reset
+  save c1p c1n
   tran 0.5n 8.0e-6 0 2n
   let s = 22.7e-3
   let dc1 = v(c1p) - v(c1n)
@@ -116,6 +118,7 @@ option temp = $t2
 op
 let t2 = v(tnode)
 set t2n = "$&t2"
+save c1p c1n
 tran 0.5n 8.0e-6 0 2n
 let s = 22.7e-3
 let dc1 = v(c1p) - v(c1n)

@@ -1,12 +1,15 @@
 * ra_start: start-up of the RA bias (second review, case 2)
-* VDD ramps from 0 to its value in 10 us; the RA is enabled throughout (EN follows VDD, ENB at 0),
-* trim code 16, top plates at VCMT, outputs unloaded. The tail current is read through VTAIL.
+* VDD ramps from 0 to its value in 10 us; the RA is enabled throughout with its tail at the ratio
+* current: EN and ENB both follow VDD, which ra_trim reads as "tail on, hold switch closed" (the
+* tail's held gate VBH joined to VB, as between stores). Trim code 16, top plates at VCMT, outputs
+* unloaded. The tail current is read through VTAIL. (Stores after a ramp: benches/ra_repeat.sp.)
 * Prints the final tail current (mean of the last 10 us of 300 us), the time after the end of the
-* ramp until the tail current stays within 0.5 % of it, and the same for VB within 1 mV.
+* ramp until the tail current stays within 0.5 % of it, and the same for VB and for the held gate
+* VBH within 1 mV.
 .param tramp = 10u
 VDDA vdda 0 pwl(0 0 {tramp} {vdd})
 BEN en 0 v = v(vdda)
-VENB enb 0 0
+BENB enb 0 v = v(vdda)
 VCMT vcmt 0 0.3
 VTP vtp 0 0.3
 VTN vtn 0 0.3
@@ -21,6 +24,7 @@ XA vtp vtn rap ran taila vdda 0 ra
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+save vtail#branch vb xt.vbh
 tran 20n 300u 0 20n uic
 let it = i(VTAIL)
 meas tran ifin avg it from=290u to=300u
@@ -37,5 +41,11 @@ let lateb = (errb gt 1e-3) * time
 let tlb = vecmax(lateb)
 let x = (tlb - 10e-6)*1e6
 echo "t_settle_vb_us = $&x"
+meas tran vbhfin avg v(xt.vbh) from=290u to=300u
+let errh = abs(v(xt.vbh) - vbhfin)
+let lateh = (errh gt 1e-3) * time
+let tlh = vecmax(lateh)
+let x = (tlh - 10e-6)*1e6
+echo "t_settle_vbh_us = $&x"
 .endc
 .end

@@ -5,8 +5,9 @@
 * so the pair, run at the same density, has gm proportional to 1/R_B and G = gm R_L is a ratio
 * of two rhigh resistors and of device sizes. I_B (so the RA's current) moves 0.6x .. 1.8x over
 * the corners with R_B and temperature; that is the point of the bias.
-* VB: gate of the tail mirror (ra_trim), from its own diode MP3 at the tail devices' L and density.
-* Current: 0.2 uA (MP1) + 0.2 uA (MP2) + 0.2 uA (MP3) + start-up leak: < 1 uW at 1.2 V.
+* VB: gate of the tail mirror (ra_trim, through its hold switch), from its own diode-connected
+* finger stacks MR at the tail fingers' L and density.
+* Current: 0.2 uA (MP1) + 0.2 uA (MP2) + 0.2 uA (MR) + start-up leak: < 1 uW at 1.2 V.
 .subckt ra_bias VB VDD VSS
 * ---- core
 * MP1: diode at the RA pair's inversion level (0.2 uA in W/L = 4.5, as the pair's 40 uA in 900);
@@ -25,19 +26,65 @@ XMN1 Y VBN VSS VSS sg13_lv_nmos w=4u l=6u ng=1
 XMN1C VP X Y VSS sg13_lv_nmos w=1u l=1u ng=1
 XMN2 VBN VBN VSS VSS sg13_lv_nmos w=4u l=6u ng=1
 XMN2C X X VBN VSS sg13_lv_nmos w=1u l=1u ng=1
-* ---- tail-mirror reference: I_B into the diode MP3 at the tail units' L and density
+* ---- tail-mirror reference: I_B into the diode-connected stacks MR at VB
 XMN3 Z VBN VSS VSS sg13_lv_nmos w=4u l=6u ng=1
 XMN3C VB X Z VSS sg13_lv_nmos w=1u l=1u ng=1
-* MP3: one 0.25u/1u finger = 1/9 of a tail unit (nine such fingers) at 0.2 uA: a unit carries
-* ~1.8 uA. Its mismatch scales the whole tail: L = 1u (gm/ID ~11, sigma(VT) 4.4 mV) keeps that
-* near 5 %; at 0.5u it was ~9 % and the untrimmed gain spread 10 % sigma.
-XMP3 VB VB VDD VDD sg13_lv_pmos w=0.25u l=1u ng=1
-* No decoupling capacitor on VB. Each enable moves the tail devices' drain-side channel charge onto
-* VB; a reservoir (an 800 um2 PMOS gate was tried) keeps that kick small, but VB then recovers with
-* C/gm(MP3) of several conversions, so its average fell 44 mV over the first ten conversions after
-* reset and the two calibration passes saw different gains at the same code (cal bench, ss_cold:
-* pass A ended at 29, pass B at 19). Without it VB's only load is the tail gates, it recovers within
-* a fraction of a conversion, and every store sees the same periodic kick, which the trim absorbs.
+* MR: two parallel stacks of 24 tail fingers (0.35u x 0.35u, the finger of ra_trim) in series,
+* gates on VB. A stack of n identical fingers carries 1/n of one finger's current at the same VSG,
+* so each finger of the tail carries 24 / 2 = 12 I_B: the mirror ratio is a count of identical
+* fingers (design review F1: the first cut's reference was one 0.25u x 1u finger, sigma(VT)
+* 4.4 mV, ~5 % of the tail). 48 fingers, 5.9 um2: sigma(VT) ~0.9 mV, ~0.8 % of the tail at the
+* fingers' gm/ID of ~9. VB feeds the tail only through the hold switch in ra_trim, which is open
+* during every store: VB itself sees no store kick.
+XMR0_00 Q0_0 VB VDD VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_01 Q0_1 VB Q0_0 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_02 Q0_2 VB Q0_1 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_03 Q0_3 VB Q0_2 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_04 Q0_4 VB Q0_3 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_05 Q0_5 VB Q0_4 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_06 Q0_6 VB Q0_5 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_07 Q0_7 VB Q0_6 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_08 Q0_8 VB Q0_7 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_09 Q0_9 VB Q0_8 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_10 Q0_10 VB Q0_9 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_11 Q0_11 VB Q0_10 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_12 Q0_12 VB Q0_11 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_13 Q0_13 VB Q0_12 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_14 Q0_14 VB Q0_13 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_15 Q0_15 VB Q0_14 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_16 Q0_16 VB Q0_15 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_17 Q0_17 VB Q0_16 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_18 Q0_18 VB Q0_17 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_19 Q0_19 VB Q0_18 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_20 Q0_20 VB Q0_19 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_21 Q0_21 VB Q0_20 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_22 Q0_22 VB Q0_21 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_23 VB VB Q0_22 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_00 Q1_0 VB VDD VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_01 Q1_1 VB Q1_0 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_02 Q1_2 VB Q1_1 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_03 Q1_3 VB Q1_2 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_04 Q1_4 VB Q1_3 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_05 Q1_5 VB Q1_4 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_06 Q1_6 VB Q1_5 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_07 Q1_7 VB Q1_6 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_08 Q1_8 VB Q1_7 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_09 Q1_9 VB Q1_8 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_10 Q1_10 VB Q1_9 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_11 Q1_11 VB Q1_10 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_12 Q1_12 VB Q1_11 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_13 Q1_13 VB Q1_12 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_14 Q1_14 VB Q1_13 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_15 Q1_15 VB Q1_14 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_16 Q1_16 VB Q1_15 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_17 Q1_17 VB Q1_16 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_18 Q1_18 VB Q1_17 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_19 Q1_19 VB Q1_18 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_20 Q1_20 VB Q1_19 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_21 Q1_21 VB Q1_20 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_22 Q1_22 VB Q1_21 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_23 VB VB Q1_22 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+* No decoupling capacitor on VB: the reservoir is on the held node in ra_trim.
 * ---- start-up: while VBN is low, SU is high and MS2 pulls current from VP into VBN
 * MS0: weak pull-up, tens of nA (long L, gate at VSS): the only current the start-up draws
 XMS0 SU VSS VDD VDD sg13_lv_pmos w=0.15u l=100u ng=1

@@ -1,37 +1,90 @@
-* ra_trim: tail current of the residue amplifier, a 5-bit binary current DAC mirrored from VB.
-* Tail = (20 + code) units of ~1.8 uA: code 16 = 36 units (nominal), code 0 = 0.56, 31 = 1.42 of it.
-* The gain follows the tail to the 0.6..0.8 power (gm/ID falls as the density rises, the output
-* resistances fall with current). With eleven-finger units and a decoupled VB the stored gain ran
-* -38/+28 % (tt) around code 16 (benches/ra_store.sp); once VB lost its decoupling capacitor, each
-* store's kick raised the gain at code 16 by about 22 % in the converter (untrimmed bench, tt: +24 %)
-* and calibration ended at code 8: the unit is now nine fingers (x 0.82 of the current), which brings
-* code 16 back near G0 and keeps both ends of the range for corners and mismatch.
-* Each bit is its own device (own mismatch draw, no m=). Unit = nine 0.25u/1u fingers, the
-* finger of the reference diode in ra_bias (equal narrow-width effects: with 1u units and a 0.16u
-* diode the mirror ratio moved -26 % / +31 % over the corners); bit k = 2^k units.
-* Short L, ~0.8 uA/um: the drain-side channel charge that each enable moves onto VB stays small
-* (2u-long units at 0.6 uA/um pulled VB down 65 mV at each enable).
-* TkB low selects bit k (PMOS switch); ENB low enables the whole tail (fast enable: the mirror
-* gate VB stays biased, only the drains switch). EN is not used inside (kept for the interface).
+* ra_trim: tail current of the residue amplifier, a 5-bit binary current DAC with a held gate.
+* Tail = (36 + code) fingers; one finger = one code step (~2.4 uA at tt, 12 I_B of ra_bias).
+* Code 16 = 52 fingers (~125 uA at tt); code 0 = 0.69 and code 31 = 1.29 of it. The gain follows
+* the tail only to a power of ~0.5 (the pair in moderate inversion: gm to the ~0.75 power, and the
+* output resistance falls with current), so the gain against code is concave: a step is ~1.4 % of
+* the code-16 gain at code 0 and ~0.75 % at code 31, and the range is about -19 / +12.5 % (gain
+* against code: benches/ra_store.sp). A fixed part of 36 keeps the largest step at 1.4 %; the
+* high end stays short of +17 % (a linear trim needs a pair whose gm follows its current, i.e.
+* weak inversion, whose compression a multi-tanh doublet would have to take back).
+*
+* Finger: PMOS 0.35u x 0.35u, the same finger as the reference stacks in ra_bias (24 in series, two
+* stacks), so the mirror ratio is a count of identical fingers. Short fingers keep the channel
+* charge, hence the turn-on step on the held gate, small (it goes with L squared). Each bit is its
+* own device (own mismatch draw, no m=); the fixed part is two devices; off dummies at the ends.
+*
+* Held gate (design review F2). The fingers' gates are VBH, not VB: a hold switch joins VBH to
+* VB while the RA is off and opens just before the tail turns on. During the store VBH floats on
+* C_R, so the charge the fingers' channels give up at turn-on (they go from VDS = 0 to saturation)
+* moves VBH by a fixed step and never reaches VB or the bias; at turn-off the fingers return to
+* the same state, the charge returns, and VBH is back at its pre-store voltage before the switch
+* closes (charge conservation: 0.01 to 0.03 mV left after a store at the three corners). So every
+* store, the first after reset as the hundredth, sees the same tail current, and the bias node
+* never drifts (an always-connected reservoir drifted by tens of mV over ten conversions; no
+* reservoir gave a 40 mV kick recovering over 0.5 us, +16 % of stored gain).
+* The step itself (-3.7 mV at tt, -5.6 mV at ff_hot with C_R alone, ~3 to 5 % of tail current) is
+* cancelled by KC: 13 fingers (a quarter of the tail's at code 16) with source and drain on TON,
+* which rises as the tail turns on; their channel forms then (VSG = the tail's) and takes from VBH
+* the charge the tail fingers give back, at the same VSG, so it tracks process and temperature
+* (residual step: vbh_step_mv of benches/ra_store.sp; a fixed count, so the residual moves with the
+* code by about +-25 % of the uncancelled step).
+*
+* Timing, from EN / ENB (complements from the RA_EN driver): the tail turns on when EN and EN
+* delayed (EDD) are high, so ~1 ns after EN and off at once; the hold switch is closed when ENB
+* and ENB delayed (EBD) are high, so it opens at once and closes ~1 ns after ENB rises (after the
+* tail's drains are back at VDD). With EN = ENB = VDD (a bench's DC operating point) the tail is
+* on and the switch closed: the tail then carries its ratio current continuously.
 .subckt ra_trim T4 T4B T3 T3B T2 T2B T1 T1B T0 T0B EN ENB VB TAIL VDD VSS
-* ---- fixed part: 20 units as 16 + 4-unit devices (sigma(VT) 1.3 mV a unit, ~1.5 %)
-XMF0 TS VB VDD VDD sg13_lv_pmos w=36u l=1u ng=144
-XMF1 TS VB VDD VDD sg13_lv_pmos w=9u l=1u ng=36
-* ---- binary part, code units
-XMB4 D4 VB VDD VDD sg13_lv_pmos w=36u l=1u ng=144
-XMB3 D3 VB VDD VDD sg13_lv_pmos w=18u l=1u ng=72
-XMB2 D2 VB VDD VDD sg13_lv_pmos w=9u l=1u ng=36
-XMB1 D1 VB VDD VDD sg13_lv_pmos w=4.5u l=1u ng=18
-XMB0 D0 VB VDD VDD sg13_lv_pmos w=2.25u l=1u ng=9
+* ---- fixed part: 36 fingers in two devices (18 + 18)
+XMF0 TS VBH VDD VDD sg13_lv_pmos w=6.3u l=0.35u ng=18
+XMF1 TS VBH VDD VDD sg13_lv_pmos w=6.3u l=0.35u ng=18
+* ---- binary part: bit k = 2^k fingers
+XMB4 D4 VBH VDD VDD sg13_lv_pmos w=5.6u l=0.35u ng=16
+XMB3 D3 VBH VDD VDD sg13_lv_pmos w=2.8u l=0.35u ng=8
+XMB2 D2 VBH VDD VDD sg13_lv_pmos w=1.4u l=0.35u ng=4
+XMB1 D1 VBH VDD VDD sg13_lv_pmos w=0.7u l=0.35u ng=2
+XMB0 D0 VBH VDD VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 * dummies at the array ends (off: gate at VDD)
-XMD0 VDD VDD VDD VDD sg13_lv_pmos w=2.25u l=1u ng=9
-XMD1 VDD VDD VDD VDD sg13_lv_pmos w=2.25u l=1u ng=9
+XMD0 VDD VDD VDD VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMD1 VDD VDD VDD VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 * ---- bit switches (static during operation): width ~ current, drop < 10 mV
-XS4 TS T4B D4 VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XS3 TS T3B D3 VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XS2 TS T2B D2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XS1 TS T1B D1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XS4 TS T4B D4 VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XS3 TS T3B D3 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XS2 TS T2B D2 VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XS1 TS T1B D1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XS0 TS T0B D0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-* ---- enable switch: ~100 uA at < 15 mV drop
-XSEN TAIL ENB TS VDD sg13_lv_pmos w=24u l=0.13u ng=4
+* ---- enable switch: up to ~290 uA (code 31, ff_hot) at < 25 mV drop
+XSEN TAIL TONB TS VDD sg13_lv_pmos w=24u l=0.13u ng=4
+* ---- hold node: C_R ~2 pF cap_cmim to VSS (linear, no gate leakage: an NMOS gate of the same
+* size leaks ~35 nA, 17 % of I_B; to VSS so VBH starts low at power-up and the reference stack
+* charges it fast: start-up 8.8 us at ss_cold with 2 pF, benches/ra_start.sp)
+XCR VBH VSS cap_cmim w=36.5u l=36.5u
+* kick cancellation: 13 tail fingers, source and drain on TON, bulk VDD
+XKC TON VBH TON VDD sg13_lv_pmos w=4.55u l=0.35u ng=13
+* hold switch (transmission gate; VB ~0.5 .. 0.8 V over the corners)
+XHN VB HC VBH VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XHP VB HCB VBH VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* ---- timing logic. EDD: EN through an inverter and a slow (1u-long) inverter
+XI1P E1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XI1N E1 EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XI2P EDD E1 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XI2N EDD E1 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+* TONB = NAND(EN, EDD): low turns the tail on; TON its complement (drives KC)
+XNAP1 TONB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNAP2 TONB EDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNAN1 TONB EN NX VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XNAN2 NX EDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XTIP TON TONB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XTIN TON TONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* EBD: ENB through an inverter and a slow inverter; HCB = NAND(ENB, EBD), HC its complement
+XJ1P B1 ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XJ1N B1 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XJ2P EBD B1 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
+XJ2N EBD B1 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XNBP1 HCB ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNBP2 HCB EBD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNBN1 HCB ENB NZ VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XNBN2 NZ EBD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XIHP HC HCB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XIHN HC HCB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends ra_trim
