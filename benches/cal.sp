@@ -10,7 +10,9 @@ nova-hush cal: start-up trim after a supply ramp, then the +-s probe conversions
 .param t_ramp = 10u
 .param t_wait = 10u
 .param t_rel = {t_ramp + t_wait + tck/4}
-.param t_stop = {t_rel + 19 * 8 * tck}
+* 16 conversions: 11 calibrate, DVALID at 13, and the probe stores of conversions 11..14 give three
+* store-share pairs (+s, -s, +s) for cal_post.py (the first cut ran 19: design review F5)
+.param t_stop = {t_rel + 16 * 8 * tck}
 
 VDDA vdda 0 pwl(0 0 {t_ramp} {vdd})
 VDDC vddc 0 pwl(0 0 {t_ramp} {vdd})

@@ -11,6 +11,10 @@ XDUT vinp vinn vrefp 0 vcm vcmt vdda vddc vddd 0
 + c_sh1 c_sh2x c_sh3x c_sh2s c_sto1 c_sto2 c_sto3 c_lr1 c_lr2 c_lr3 c_raen c_compclk
 + c_t4 c_t3 c_t2 c_t1 c_t0 comp vtp vtn nova_hush
 
+* the comparator's output latch starts resolved (COMP = 0; its other side follows): left free, the
+* operating point of a symmetric latch lands on its metastable point (0.58 V at tt, by the bridge threshold)
+.ic v(comp)=0
+
 * logic into the controller: threshold at half the supply
 AIN [clk rstn test1 test0 trim4 trim3 trim2 trim1 trim0 comp]
 +   [d_clk d_rstn d_test1 d_test0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_comp] bridge_in

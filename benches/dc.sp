@@ -1,12 +1,14 @@
 nova-hush dc: after the start-up trim, the mean of 16 words at a DC differential input (TEST = 00)
 * Row dc_error (dc.err_lsb), one input per run (signoff sets vin). The supplies are up from the start;
-* reset is held 3 us (the operating point starts the bias) and released; the bench clock starts 1 us before. Once DVALID rises, 4 words are dropped and the
-* next 16 averaged by benches/dc_post.py: err_lsb = mean - (vin / LSB + 15.5), LSB = 2 vref / 32.
+* reset is held 3 us (the operating point starts the bias) and released; the bench clock starts 1 us before. The first
+* 16 words after DVALID (the loop filter is flushed before it rises) are averaged by benches/dc_post.py:
+* err_lsb = mean - (vin / LSB + 15.5), LSB = 2 vref / 32. The run ends 2.6 phases after the last word's middle
+* (29 conversions; the first cut dropped 4 more words and ran 34: design review F5).
 .include benches/converter.inc
 .param vin = 0.03
 .param tck = 244.140625n
 .param t_rel = {3u + tck/4}
-.param t_stop = {t_rel + 34 * 8 * tck}
+.param t_stop = {t_rel + 29 * 8 * tck}
 
 VDDA vdda 0 {vdd}
 VDDC vddc 0 {vdd}

@@ -1,7 +1,10 @@
 """dc bench, after the run: the mean of 16 words after calibration against the ideal 5-bit transfer.
 
 Words are read in the middle of each conversion after DVALID rises (DOUT changes at a conversion's
-start); the first 4 valid words are dropped, the next 16 averaged. The ideal mean word is vin/LSB + 15.5.
+start); the first 16 valid words are averaged (DVALID rises two conversions after CAL_DONE, when the loop
+filter holds no calibration charge; dropping more words does not tighten the mean: for the loop's
+error feedback the mean of N words differs from the input by a telescoping sum of at most two
+quantization errors at each end, over N). The ideal mean word is vin/LSB + 15.5.
 """
 import os
 
@@ -17,7 +20,7 @@ def run():
     t = c["time"]
     t_rel = ro.first_edge(t, c["rstn"], vdd / 2, what="reset release")
     t_dv = ro.first_edge(t, c["dvalid"], 0.5, after=t_rel, what="DVALID rise")
-    when = t_dv + (np.arange(4, 20) + 0.5) * ro.T_CONV
+    when = t_dv + (np.arange(16) + 0.5) * ro.T_CONV
     w = ro.word(c, when)
     lsb = ro.LSB_FRACTION * vref
     ideal = vin / lsb + 15.5

@@ -1,6 +1,6 @@
-* comp: StrongARM comparator with PMOS input (input common mode VCMT = 0.3 V) and a NAND SR latch.
-* CLK high evaluates, CLK low resets the StrongARM (x1, x2, o1, o2 to VSS) while the SR latch holds.
-* o1/o2 reach the NAND SR latch through equal inverters.
+* comp: StrongARM comparator with PMOS input (input common mode VCMT = 0.3 V) and a set/reset output latch.
+* CLK high evaluates, CLK low resets the StrongARM (x1, x2, o1, o2 to VSS) while the output latch holds.
+* o1/o2 reach the output latch through equal inverters.
 * OUTP = 1 when V(INP) > V(INN): INP higher -> M1 carries less -> x2/o2 win -> o2 sets the latch.
 * Fully dynamic: no static current; VB (bias for an optional preamplifier) is not used in this cut.
 * Offset (tt, from gate-offset sensitivities): the input pair's sigma(dVt) = 2.2 mV*um*sqrt(2)/sqrt(W*L)
@@ -27,18 +27,21 @@ XR2 x2 ckb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XR3 o1 ckb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XR4 o2 ckb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * --- o1/o2 buffered by equal inverters: both start low every cycle, so o1 and o2 always see the same load
-*     whatever the latch holds (a NOR/NAND input straight on o1/o2 loads it by its state: hysteresis)
-XI1P o1b o1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1    ; small load on o1/o2
+*     whatever the latch holds (a latch input straight on o1/o2 loads it by its state: hysteresis)
+XI1P o1b o1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1    ; small load on o1/o2; drives one 1u gate
 XI1N o1b o1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI2P o2b o2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XI2N o2b o2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* --- NAND SR latch, active-low inputs: o2b low sets OUTP, o1b low resets it; both high (reset phase): hold
-XA1P OUTP o2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; min size: drives the other NAND and a logic input
-XA2P OUTP OUTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XA1N OUTP o2b an1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XA2N an1 OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XB1P OUTN o1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XB2P OUTN OUTP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XB1N OUTN o1b bn1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XB2N bn1 OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* --- output latch: two cross-coupled inverters, set and reset by a PMOS each (ratioed, no series stack).
+*     o2b low pulls OUTP up (OUTP = 1), o1b low pulls OUTN up (OUTP = 0); both high (reset phase): hold.
+*     The first cut's NAND SR latch had a two-NMOS stack whose middle node (a few tenths of a fF) floated
+*     and was kicked about 0.23 V below VSS by both gates falling when OUTP rose; the converter transient
+*     stopped there ("timestep too small", cause unrecorded, 12 ns after COMP_CLK rose at a 196 mV
+*     decision; design review F4). This latch has no node that floats.
+XS1 OUTP o2b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; set: outdrives XL1N (W/L 7.7 against 0.6)
+XS2 OUTN o1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; reset
+XL1P OUTP OUTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; hold OUTP high
+XL1N OUTP OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  ; hold OUTP low: weak (long) so that XS1 overrides it
+XL2P OUTN OUTP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XL2N OUTN OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 .ends comp
