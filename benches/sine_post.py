@@ -15,6 +15,12 @@ In-band noise and distortion: the words less the fitted DC and fundamental, wind
 FFT bins 1 .. 8 kHz (the window's power gain removed); SNDR = (A1^2 / 2) / that. An estimate: with a
 few hundred words the band holds few bins. Printed: h2_dbc, h3_dbc, sndr_db, the fundamental in dBFS,
 the number of words and the trim.
+
+Floor of the harmonic figures: the shaped quantization noise near the harmonics enters the fit. For an
+ideal second-order error-feedback loop (a numpy loop, 12 phases of the sine, SNDR about 83 dB) the
+estimates of a harmonic that is not there read -73 to -77 dBc at 128 words and -76 to -86 dBc at 384
+words (largest, median); a converter with more in-band noise has a floor higher by about as much.
+A harmonic near -76 dBc needs some thousands of words to be told from that floor.
 """
 import os
 
