@@ -69,6 +69,23 @@ each block's list. Figures name the bench and corner that showed them.
 - A metastable SR latch at the operating point caused "timestep too small" in one mismatch sample. Fix:
   `.nodeset` on OUTP / OUTN in the comparator benches.
 - `.noise` after a `save` list failed with "no data saved". Fix: `delete all` before the noise run.
+- The converter transient stopped with "timestep too small, cause unrecorded" (step 6e-21 s) 12 ns
+  into a P1 decision with 196 mV at the comparator (trial deck: tt, vin 0.3 V, TEST 01, TRIM_IN 15, 5 ns
+  maximum step, the 1.0 pF cells; repeatable, and the same with itl4 = 100 or the default tolerances
+  written out). Cause: the comparator's NAND output latch had a node between two series NMOS that
+  floated (a few tenths of a fF) when COMP rose and was kicked to -0.23 V by both gates falling
+  (replayed on the comparator alone from the last accepted state). Fix: the output latch is two
+  cross-coupled inverters set and reset by a PMOS each, no floating node (lowest node -3 mV in the same
+  replay); the trial deck then runs through with unchanged options.
+- At the operating point the symmetric output latch sat at its metastable point (0.584 V at tt, beside
+  the 0.6 V bridge threshold). Fix: `.ic v(comp)=0` in benches/converter.inc.
+- Loosening ngspice's time-step control for XSPICE (xtrtol = 7) cut a dc run at tt from 565 to 432 s but
+  made the calibration run both passes to the ends (T_A 31, T_B 0): gear integration smooths away the
+  comparator's regeneration (about 1.5 ns) once the step exceeds about twice it, so decisions below a
+  fraction of a mV never resolve. Fix: the tolerances stay; cost is cut by device count and conversions.
+- dc dropped four valid words and cal ran three conversions past what it reads. Fix: dc averages the
+  first 16 valid words (29 conversions), cal runs 16 conversions (dc at tt 565 -> 433 s, cal 259 ->
+  160 s of CPU, /usr/bin/time at a machine load of 2 to 3.5).
 
 ## Residue amplifier, trim, bias, loop filter
 
