@@ -110,6 +110,37 @@ each block's list. Figures name the bench and corner that showed them.
 - A +-25 % tail range gave only -16 / +12 % of gain (gm/ID and output resistance fall with current).
   Fix: 20 fixed + 0..31 units.
 - ngspice `option temp` set before `reset` is undone by the header's `.temp`. Fix: set it after `reset`.
+- The first-cut RA on the new load (Cu = 1.3 pF) with an ideal, kick-free tail settled only 2.36 time
+  constants (stored 9.05 against DC 10.30, tt): the enable kick had been supplying the missing current.
+  Fix: the RA resized for the load (tail about 125 uA at code 16 in moderate inversion; see below for the
+  power that cost).
+- Tail gate reservoirs tried for the held gate VBH (design review F2): an accumulation-mode PMOS gave only
+  3.9 pF per 900 um2 and a strongly voltage-dependent kick that did not track the corners; an NMOS
+  inversion capacitor leaked 35 nA (17 % of I_B); a PMOS capacitor to VDD started at VDD and took about
+  27 us to pull down at power-up; 3.9 pF made the bias start-up 11 to 12 us. Fix: 2 pF cap_cmim to VSS
+  plus kick-cancelling dummy fingers (start-up 9.0 us at ss_cold, benches/ra_start.sp).
+- Cancelling the turn-on step with a capacitor from a logic node tracked VDD, not the tail's overdrive
+  (-0.6 to +2.2 mV left over the corners). Fix: dummy tail fingers with source and drain on TON, which
+  take back at turn-on the channel charge the tail gives up, at the same VSG (residual -0.1 / +0.3 /
+  -0.8 mV at tt / ss_cold / ff_hot).
+- With EN high and ENB low at the operating point, VBH floated: the DC gain was meaningless, and in
+  ra_start the tail ran away to 826 uA. Fix: the hold switch is closed whenever ENB is high; benches
+  that take a DC gain set EN = ENB = VDD (tail on, hold closed).
+- An always-connected reservoir lets the bias recover during the store and drift between stores. Fix:
+  VBH isolated from VB for the whole store, so the kick is fully reversible (0.01 to 0.04 mV left after
+  a store; ra_repeat: the first store equals the 101st within 0.05 % at tt and ss_cold).
+- The pair's compression at +-s depends on its gm/ID alone (simulated for L = 0.25u to 1u: 1.4 % at
+  gm/ID 22, 1.8 % at 24.4, 2.1 % at 26.5). A moderate-inversion pair (150u/0.35u, gm/ID about 22) held it
+  to 1.41 / 1.91 / 2.25 % (tt / ss_cold / ff_hot), but the RA and bias then drew 18.85 uW at tt and the
+  converter about 28 uW, over the binding 25 uW row; in moderate inversion the gain also followed the
+  tail only to about the 0.5 power, so the trim reached only +9 to +14 % at its top. Fix: the pair back
+  in weak inversion (power first); the plan's 2 % compression line gives way (pending list).
+- 46 + code fingers gave only -15 / +11 % of gain in moderate inversion; 36 + code gave -19 / +13 %.
+- Lowering the RA's output common mode for the sinks at ff_hot pushed them out of saturation (80u sinks:
+  3.2 % compression); raising it costs the NMOS store switches their overdrive at ss_cold. Fix: 40u/2u
+  sinks as the compromise.
+- 4u store switches on Cr2 / Cr3 doubled the hold droop at ff_hot to 0.012 LSB. Fix: back to 2u; Cr1's
+  switch is 8u (it leaves the plates about 40 mV below VSS at the break at ss_cold; 12u gave 90 mV).
 
 ## Controller
 
