@@ -5,6 +5,11 @@ start); the first 16 valid words are averaged (DVALID rises two conversions afte
 filter holds no calibration charge; dropping more words does not tighten the mean: for the loop's
 error feedback the mean of N words differs from the input by a telescoping sum of at most two
 quantization errors at each end, over N). The ideal mean word is vin/LSB + 15.5.
+
+Beside the row's figure it prints the loop gain that the normal conversions' residues see at the trim
+the calibration found (fit_gain_err_pct: the straight line through residues spread over +-s, from the
+top-plate node voltages, as the untrimmed bench reads it), for comparison with the calibration's aim, the
+chord at +-s (cal.gain_err_pct).
 """
 import os
 
@@ -31,6 +36,10 @@ def run():
     ro.emit("word_max", w.max())
     ro.emit("trim", ro.trim_code(c, when[-1], vdd))
     ro.emit("cal_fail", float(ro.at(t, c["calfail"], when[-1])[0] > 0.5))
+    st = [(s, e) for s, e in ro.stores(c, vdd) if s > t_dv - 0.5 * ro.T_CONV]
+    g, points = ro.fitted_loop_gain(c, st)
+    ro.emit("fit_gain_err_pct", 100.0 * (g - 1.0))
+    ro.emit("fit_points", points)
 
 
 if __name__ == "__main__":

@@ -113,6 +113,26 @@ def stores(cols, vdd):
     return out
 
 
+def fitted_loop_gain(cols, st):
+    """The loop gain g = G/G0 that normal conversions' residues see, from node voltages.
+
+    st: the (start, end) store windows of consecutive normal conversions. u[n] is the top-plate
+    difference 10 ns before the end of conversion n's store (what the residue amplifier sees); v1 the
+    difference after the next conversion's share, 10 ns before its first decision (P1 fall). With a DC
+    input v1[n+1] = -k vin + g (2 u[n] - u[n-1]) + c, so the slope of v1 on x = 2 u[n] - u[n-1] is g: the
+    straight line through residues spread over +-s, not the chord at s. Returns (g, points)."""
+    t = cols["time"]
+    top = cols["vtp"] - cols["vtn"]
+    u = at(t, top, [e - 10e-9 for _, e in st])
+    ends = np.array([e for _, e in st])           # a store ends where the next conversion starts
+    n = np.arange(1, len(st) - 1)
+    v1 = at(t, top, ends[n] + 1.5 * T_CLK - 10e-9)
+    x = 2 * u[n] - u[n - 1]
+    if np.ptp(x) < 1e-3:
+        raise BenchError("the residues do not spread: the slope cannot be read")
+    return float(np.polyfit(x, v1, 1)[0]), len(n)
+
+
 def emit(name, value):
     if not np.isfinite(value):
         raise BenchError(f"{name} is not a number")

@@ -23,19 +23,12 @@ def run():
     if len(st) < 12:
         raise ro.BenchError(f"only {len(st)} conversions after reset release")
     st = st[1:]                                   # the first conversion shares reset capacitors
-    u = ro.at(t, top, [e - 10e-9 for _, e in st])
-    ends = np.array([e for _, e in st])           # a store ends where the next conversion starts
-    n = np.arange(1, len(st) - 1)
-    v1 = ro.at(t, top, ends[n] + 1.5 * ro.T_CLK - 10e-9)     # conversion n+1, after its share
-    x = 2 * u[n] - u[n - 1]                                   # its feedback, 2 u[n] - u[n-1]
-    if np.ptp(x) < 1e-3:
-        raise ro.BenchError("the residues do not spread: the slope cannot be read")
-    g = np.polyfit(x, v1, 1)[0]
+    g, points = ro.fitted_loop_gain(c, st)
     p6 = np.array([s for s, _ in st]) - ro.T_CLK   # P6 rise: one phase before the store
     step = ro.at(t, top, p6 + 0.5 * ro.T_CLK - 10e-9) - ro.at(t, top, p6 - 10e-9)
     s_unit = np.mean(np.abs(step))
     ro.emit_gain(g, s_unit, vref)
-    ro.emit("points", len(n))
+    ro.emit("points", points)
     ro.emit("trim", ro.trim_code(c, t[-1], vdd))
 
 
