@@ -86,6 +86,16 @@ each block's list. Figures name the bench and corner that showed them.
 - dc dropped four valid words and cal ran three conversions past what it reads. Fix: dc averages the
   first 16 valid words (29 conversions), cal runs 16 conversions (dc at tt 565 -> 433 s, cal 259 ->
   160 s of CPU, /usr/bin/time at a machine load of 2 to 3.5).
+- Lighter drivers tried for simulation cost (design review F5): an OUTB-only driver (drv's first three
+  stages, 6 MOS) for the VREFP switches and trim bits and an OUT-only driver (7 MOS, a regenerative slow
+  node) for the NMOS-gated switches took the drivers from 376 to 317 MOS but a dc run at tt only from 617
+  to 519 s of CPU (CPU follows device count, not time points: 735 against 727 points a conversion), and
+  the calibration at tt then ended at code 10 (-2.09 %) instead of 13 (+1.35 %) while the loop gain at
+  code 16 stayed (untrimmed 1.0499 against 1.0517): the search's decisions moved, most likely through the
+  calibration's up and down switches now breaking differently (not checked). Not taken: an unexplained
+  shift in the calibration is worth more than 16 % of CPU. Failures on the way: a two-stage OUT driver
+  with feedback from the loaded OUT made 1.3 to 1.6 ns edges; a 0.5u pull-up let the feedback NMOS latch
+  the driver at tt; a symmetric feedback inverter let OUT creep to 0.28 V at ff_hot before the snap.
 
 ## Residue amplifier, trim, bias, loop filter
 

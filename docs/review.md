@@ -19,3 +19,20 @@ or the pending row that says it does not yet. "Run" names the command and corner
 | R11 | 40 free-running flip-flops drew 6 uW | four flip-flops on the free clock (scripts/ctrl_bench.sh prints free_ffs = 4), the rest behind one-cell CLK-qualified gates; controller power in the power bench | covered; the controller's 3.1 uW is over its 2.5 uW line of the budget (the power row itself is the total) |
 | R12 | conventional switching drew 10 to 13 uW | VCM-based switching (cells/cdac.spice, controller); power bench reference part (VREFP, VCM, VCMT) | covered at tt |
 | R13 | CI over budget; no hold-droop check | hold droop at ff_hot 0.0066 LSB (benches/ra_store.sp, limit 0.01); CI time recorded in the README | droop covered; the whole sign-off took 4896 s (82 minutes) on 8 cores, over the plan's 75 (pending ci_time), and a converter transient takes 3 to 8 minutes (pending sim_time) |
+
+## The first cut's review: F1..F7
+
+The review of the first cut at the typical corner (nova-hush design review, "Review of the first cut")
+found seven faults, F1..F7. Each is named here with the bench, run or test that covers it, or the pending
+row that says it is not closed. Runs are `signoff sim CONFIG BENCH --corner C` on the cells of the commit
+that carries this table unless said.
+
+| F | finding, in short | covered by | state |
+|---|---|---|---|
+| F1 | trim -45/+30 % at 3 % a code; untrimmed spread -5.7 .. +16.2 % from a one-finger tail reference and the kick | ra_trim: a tail of identical fingers, one finger a code; ra_bias: the reference is stacks of the same finger (the mirror ratio a count of fingers); ra_store prints trim_lo_pct, trim_hi_pct, the largest and smallest step and monotonic at three corners; rows ra_gain_untrimmed and ra_gain_trimmed with 8 samples at three corners | FIGURES_F1 |
+| F2 | stored gain not set by ratios: the enable kicked the tail mirror's gate (stored 11.19 against DC 10.25 at ss_cold) | ra_trim: the tail's gates sit on a held node, isolated from the bias during every store, with kick-cancelling dummy fingers; ra_store prints the stored gain extrapolated to full settling against the DC gain and the bias nodes' excursion; benches/ra_repeat.sp: 102 stores after the supply ramp, the first against the hundredth | FIGURES_F2 |
+| F3 | compression 3.7 % at ss_cold; the search aims at the chord at s, not the gain residues see | ra_store prints compression at +-s at three corners; the dc bench prints the loop gain the normal conversions' residues see at the calibrated trim (fit_gain_err_pct) beside the row's chord (cal.gain_err_pct) | FIGURES_F3 |
+| F4 | converter transients stopped with "timestep too small" in comparator decisions | cause found and fixed: the comparator's NAND output latch had a floating stack node kicked 0.23 V below VSS (design notes); the trial deck of the first stop runs through; benches/sine.sp (block bench `sine`): a -2 dBFS sine after calibration, at the converter decks' 20 ns step and at 5 ns (`--at tstep=5n`); the sign-off run voids no run | FIGURES_F4 |
+| F5 | CI 78 minutes; 12 to 16 s of CPU a conversion | profile of one conversion (scripts/tran_profile.py: the drivers were about 78 % of the CPU); drivers that make only the gate each switch takes (drv_n, drv_p); dc 34 -> 29 conversions, cal 19 -> 16, untrimmed 24 -> 16; the whole `.ci/run` time in the README | FIGURES_F5 |
+| F6 | the CDAC unit was the first cut's 1.0 pF | model/cdac_mismatch.py (the model's first part): harmonics 2 to 8 at the 3-sigma draw of three sets of 1000 seeded draws; Cu = 1.3 pF (worst set -76.19 dBc; 1.0 pF gave -75.05, 1.2 pF -75.84); cdac.spice and lf_caps.spice carry it; the power bench at that Cu | FIGURES_F6 |
+| F7 | a second harmonic near -76 dBc at tt with nominal devices | a mirror test (TEST 01, trim 16, DC +-0.3 V): the top-plate difference at +0.3 V equals minus that at -0.3 V within 1.6 uV at tt and 0.38 uV at ss_cold for residues up to 250 mV, where -76 dBc would need about 90 uV; the sine bench's harmonic fit reads the measurement's floor (-67 to -73 dBc at 128 words for an ideal loop in numpy), so the review's -76 dBc from 512 words is most likely shaped quantization noise; a harmonic at that level needs the model's thousands of words to be seen (the model issue) | no asymmetry found in the circuit; the model carries the check |
