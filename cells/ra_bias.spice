@@ -1,5 +1,5 @@
 * ra_bias: constant-gm bias of the residue amplifier (always on while VDD is up).
-* Beta multiplier with PMOS ratio devices of the RA pair's type, length and current density:
+* Beta multiplier with PMOS ratio devices of the RA pair's type, near its inversion level:
 *   I_B = n V_T ln(K) / R_B,  gm(MP1) = ln(K) / R_B  in weak inversion (K = 4); here MP1 sits
 *   near moderate inversion
 * so the pair, run at the same density, has gm proportional to 1/R_B and G = gm R_L is a ratio
@@ -10,7 +10,8 @@
 * Current: 0.2 uA (MP1) + 0.2 uA (MP2) + 0.2 uA (MR) + start-up leak: < 1 uW at 1.2 V.
 .subckt ra_bias VB VDD VSS
 * ---- core
-* MP1: diode at the RA pair's inversion level (0.2 uA in W/L = 4.5, as the pair's 40 uA in 900);
+* MP1: diode near the RA pair's inversion level (0.2 uA in W/L = 4.5; the weak-inversion pair runs
+* at about half that density, 47 uA in 2400);
 * 9u/2u rather than 2.25u/0.5u: sigma(VT) 0.5 mV against the ~50 mV across R_B (2 mV gave ~4.5 %
 * of I_B and of the gain from sample to sample)
 XMP1 VP VP VDD VDD sg13_lv_pmos w=9u l=2u ng=2
@@ -29,13 +30,14 @@ XMN2C X X VBN VSS sg13_lv_nmos w=1u l=1u ng=1
 * ---- tail-mirror reference: I_B into the diode-connected stacks MR at VB
 XMN3 Z VBN VSS VSS sg13_lv_nmos w=4u l=6u ng=1
 XMN3C VB X Z VSS sg13_lv_nmos w=1u l=1u ng=1
-* MR: two parallel stacks of 24 tail fingers (0.35u x 0.35u, the finger of ra_trim) in series,
+* MR: three parallel stacks of 21 tail fingers (0.35u x 0.35u, the finger of ra_trim) in series,
 * gates on VB. A stack of n identical fingers carries 1/n of one finger's current at the same VSG,
-* so each finger of the tail carries 24 / 2 = 12 I_B: the mirror ratio is a count of identical
-* fingers (design review F1: the first cut's reference was one 0.25u x 1u finger, sigma(VT)
-* 4.4 mV, ~5 % of the tail). 48 fingers, 5.9 um2: sigma(VT) ~0.9 mV, ~0.8 % of the tail at the
-* fingers' gm/ID of ~9. VB feeds the tail only through the hold switch in ra_trim, which is open
-* during every store: VB itself sees no store kick.
+* so each finger of the tail carries 21 / 3 = 7 I_B (~1.4 uA at tt): the mirror ratio is a count of
+* identical fingers (design review F1: the first cut's reference was one 0.25u x 1u finger, sigma(VT)
+* 4.4 mV, ~5 % of the tail). 7 I_B rather than 12: the weak-inversion pair needs ~94 uA at code 16,
+* and a trim of one finger a code needs ~67 fingers there. 63 fingers, 7.7 um2: sigma(VT) ~0.8 mV.
+* VB feeds the tail only through the hold switch in ra_trim, which is open during every store: VB
+* itself sees no store kick.
 XMR0_00 Q0_0 VB VDD VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 XMR0_01 Q0_1 VB Q0_0 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 XMR0_02 Q0_2 VB Q0_1 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
@@ -56,10 +58,7 @@ XMR0_16 Q0_16 VB Q0_15 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 XMR0_17 Q0_17 VB Q0_16 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 XMR0_18 Q0_18 VB Q0_17 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 XMR0_19 Q0_19 VB Q0_18 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
-XMR0_20 Q0_20 VB Q0_19 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
-XMR0_21 Q0_21 VB Q0_20 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
-XMR0_22 Q0_22 VB Q0_21 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
-XMR0_23 VB VB Q0_22 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR0_20 VB VB Q0_19 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 XMR1_00 Q1_0 VB VDD VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 XMR1_01 Q1_1 VB Q1_0 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 XMR1_02 Q1_2 VB Q1_1 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
@@ -80,10 +79,28 @@ XMR1_16 Q1_16 VB Q1_15 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 XMR1_17 Q1_17 VB Q1_16 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 XMR1_18 Q1_18 VB Q1_17 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 XMR1_19 Q1_19 VB Q1_18 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
-XMR1_20 Q1_20 VB Q1_19 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
-XMR1_21 Q1_21 VB Q1_20 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
-XMR1_22 Q1_22 VB Q1_21 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
-XMR1_23 VB VB Q1_22 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR1_20 VB VB Q1_19 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_00 Q2_0 VB VDD VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_01 Q2_1 VB Q2_0 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_02 Q2_2 VB Q2_1 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_03 Q2_3 VB Q2_2 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_04 Q2_4 VB Q2_3 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_05 Q2_5 VB Q2_4 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_06 Q2_6 VB Q2_5 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_07 Q2_7 VB Q2_6 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_08 Q2_8 VB Q2_7 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_09 Q2_9 VB Q2_8 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_10 Q2_10 VB Q2_9 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_11 Q2_11 VB Q2_10 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_12 Q2_12 VB Q2_11 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_13 Q2_13 VB Q2_12 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_14 Q2_14 VB Q2_13 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_15 Q2_15 VB Q2_14 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_16 Q2_16 VB Q2_15 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_17 Q2_17 VB Q2_16 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_18 Q2_18 VB Q2_17 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_19 Q2_19 VB Q2_18 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
+XMR2_20 VB VB Q2_19 VDD sg13_lv_pmos w=0.35u l=0.35u ng=1
 * No decoupling capacitor on VB: the reservoir is on the held node in ra_trim.
 * ---- start-up: while VBN is low, SU is high and MS2 pulls current from VP into VBN
 * MS0: weak pull-up, tens of nA (long L, gate at VSS): the only current the start-up draws

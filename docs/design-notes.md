@@ -110,6 +110,26 @@ each block's list. Figures name the bench and corner that showed them.
 - A +-25 % tail range gave only -16 / +12 % of gain (gm/ID and output resistance fall with current).
   Fix: 20 fixed + 0..31 units.
 - ngspice `option temp` set before `reset` is undone by the header's `.temp`. Fix: set it after `reset`.
+- Weak-inversion retune for the power row (RA + bias 18.85 uW at gm/ID 21). A first cut at 450u/0.35u
+  with the cross caps scaled stored at 2.6 time constants with the gain 13 % high: the pair's
+  gate-drain overlap (0.39 fF/um), the cross cap that cancels it and the drain junction took the RA's
+  own output load from 0.2 to 0.5 pF a side (C_L +3.6 %), so gm/ID 21 -> 27 saved ~20 % instead of
+  23 % (about 15.5 uW at equal gain and time constants). Fix: 600u/0.25u (gm/ID 28.5; 0.25u has the
+  gm/ID of 0.35u with half the gate area, so a smaller cross cap), R_L set for 3.05 time constants at
+  tt, a 7 I_B finger (three stacks of 21) with 51 + code fingers, and the code-16 stored gain ~2 %
+  lower than before: 14.75 uW at tt. Compression at +-s rose to 2.45 / 3.39 / 3.10 % (tt / ss_cold /
+  ff_hot), above the plan's 2 % line (the power row wins; listed as unmet).
+- ss_cold, not tt, sets R_L: 3.05 time constants at tt give 2.00 at ss_cold (ratio 0.66, below the
+  1/1.375 of the rhigh and MIM corners alone). Sinks with a common mode 50 mV lower (more store-switch
+  overdrive) did not change the ratio. Open: cause not isolated.
+- Trim range in weak inversion (open). The output common mode rises with the tail (sink VGS + I R_S:
+  0.33 to 0.40 V over codes 0..31 at ff_hot), the pair's VSD shrinks and its output conductance
+  doubles, so R_out falls ~13 % over the codes and the gain follows the tail only to the 0.7 .. 0.4
+  power at ff_hot (0.8 .. 0.7 at tt). With every step within 1.4 % (1.35 % at ss_cold, N = 51) the
+  range is -19.3 / +15.7 % (tt), -20.7 / +17.5 % (ss_cold), -16.2 / +10.5 % (ff_hot). Lower-common-mode
+  sinks (80u/2u, 4u x 1.2u) raised the ff_hot top to about +13 % (operating-point estimate) but put
+  the sinks in triode at the low output at ff_hot (5.8 % compression). Longer sinks (60u/4u) barely
+  raised their output resistance at the ~0.33 V they sit at.
 
 ## Controller
 
