@@ -130,6 +130,13 @@ each block's list. Figures name the bench and corner that showed them.
   sinks (80u/2u, 4u x 1.2u) raised the ff_hot top to about +13 % (operating-point estimate) but put
   the sinks in triode at the low output at ff_hot (5.8 % compression). Longer sinks (60u/4u) barely
   raised their output resistance at the ~0.33 V they sit at.
+- Weak-inversion pair and the trim centre (open). The wide pair and its cross caps raise the RA's
+  top-plate load from 0.27 to 0.90 pF a side (ra_cp, tt), so G0 = 11 + 8 C_p / C_DAC rises ~2.4 %
+  while the code-16 gain was set ~2.6 % lower than before to hold the power row: code 16 now sits
+  ~5 % lower against G0 than the moderate-inversion design did, and calibration will end some four
+  codes higher, where the RA draws ~6 % more than the power row (run at TRIM_IN = 16) sees. The gain
+  also follows the tail more closely, so the tail's mismatch shows more in the untrimmed gain: 8
+  samples at tt read -6.5 .. +3.6 % (sigma 3.8 %; -3 .. +3 % before).
 
 ## Controller
 
