@@ -11,19 +11,21 @@ successive-approximation search on a 5-bit tail DAC. The design grows from the d
 of an Ultra-Low Power Quasi-Passive Error-Feedback Noise-Shaping SAR Converter for Audio Activity
 Detection" (chapter 2, the architecture and the residue amplifier).
 
-This is the first whole converter in transistors at the typical corner (issue 2): every block is a
-first cut, the controller calibrates and converts, and each transistor row of the specification has its
-bench. Corners, mismatch, the layout of the core, the behavioural model and the controller's flow follow;
-what is not met or not built is listed in `signoff/pending`.
+Where it stands: the whole converter runs in transistors at the three corners with mismatch. The CDAC's
+unit capacitor is sized by the model's mismatch part (Cu = 1.3 pF); the residue amplifier was redesigned
+for that load (its tail's gate held through every store, a trim of identical fingers, a weak-inversion
+pair that keeps the power row); the loop-filter capacitors are drawn in Magic and simulated extracted.
+Still to come: the layout of the residue amplifier and its trim branch, the behavioural model, the
+controller's flow and the datasheet; what is not met or not built is listed in `signoff/pending`.
 
 ## Block diagram
 
-    VINP/VINN --TG--> bottom plates | CDAC 2 x 16 x 1 pF | top plates VTP/VTN --+--> comparator (StrongARM, PMOS in) --COMP--> controller
-                 VCM, VREFP, VREFN ^  (cells/cdac.spice)                      |    (cells/comp.spice)                     (rtl/ctrl.sv, d_cosim)
-                                                                              |                                               |
-                    Cr1 (4 pF), Cr2 | Cr3 (2 pF) a side, joined second plates <-+--> residue amplifier --> store in P7          | 47 controls
-                    (cells/lf_caps.spice, cells/lf_switch.spice)                 (cells/ra.spice, ra_trim, ra_bias)             v
-                                                                              switch drivers, break before make (cells/drv.spice, drv_late.spice)
+    VINP/VINN --TG--> bottom plates | CDAC 2 x 16 x 1.3 pF | top plates VTP/VTN --+--> comparator (StrongARM, PMOS in) --COMP--> controller
+                 VCM, VREFP, VREFN ^  (cells/cdac.spice)                        |    (cells/comp.spice)                     (rtl/ctrl.sv, d_cosim)
+                                                                                |                                               |
+        Cr1 (5.2 pF), Cr2 | Cr3 (2.6 pF) a side, joined second plates <---------+--> residue amplifier --> store in P7          | 47 controls
+        (cells/lf_caps.spice, drawn by layout/lf_caps.tcl; cells/lf_switch.spice)    (cells/ra.spice, ra_trim, ra_bias)             v
+                                                                                switch drivers, break before make (cells/drv.spice, drv_late.spice)
 
 Ports, levels and the phase tables: `docs/interfaces.md`. The plan: nova-hush architecture (shared
 design documents); the review findings R1..R13 and where each is covered: `docs/review.md`.
@@ -52,33 +54,78 @@ Figures from the sign-off run of 2026-12-20 (signoff run signoff/nova_hush.toml,
 The table is written by `scripts/results_table.py` from the sign-off run's `spec/values.csv`; "state" is
 what that run's `signoff` said of the row, and `signoff/pending` says why each open row is open.
 
-Single runs at the nominal corners while designing (`signoff sim signoff/nova_hush.toml BENCH --corner C
---samples 0`, 2026-12-19/20, the cells of this commit unless said):
+### Unit capacitor (design review F6)
 
-| bench, corner | figures |
-|---|---|
-| cal, tt / ss_cold / ff_hot | gain error +2.04 / -2.71 / +0.71 %, trim 15 / 17 / 18, 13 conversions to DVALID, G0 11.53 / 11.53 / 11.90 (before the calibration reset moved to P4..P5) |
-| cal, ss_cold, 8 mismatch samples | gain error -3.01 .. +0.68 %, trim 13 .. 20 (after that change) |
-| untrimmed, tt | g - 1 = +6.0 % at code 16 (trial deck with the d_cosim delay of this commit) |
-| dc, tt, vin = 0.6 V | err +0.088 LSB (mean 25.19 against 25.10), trim 15 |
-| power, tt | 21.9 uW: VDDA (RA, bias) 13.5, comparator 1.17, drivers 1.06, VREFP 3.00, VCM and VCMT absorb (counted 0), controller 3.14 (Yosys + OpenSTA on this run's activity); the sign-off run gave the same parts within 0.02 uW |
+`python3 model/cdac_mismatch.py` (2026-12-20; the model's first part: the second-order error-feedback loop
+over drawn DACs, the DAC's error at the chosen word, harmonics 2 to 8 of a -2 dBFS 1031 Hz tone, 16384
+words, 4-term Blackman-Harris window; the 3-sigma draw is the 0.135 % quantile of 1000 seeded draws, asked
+of three sets of draws):
 
-Block benches (`signoff sim signoff/blocks.toml BENCH --corner C`):
-
-| bench | figures | cells |
+| Cu (pF) | 3-sigma draw, three sets (dBc) | median (dBc) |
 |---|---|---|
-| drv_timing | make 3.2 to 4.0 ns, break 0.3 to 0.8 ns; drv_late breaks 1.5 to 2.1 ns after drv and 0.8 ns or more before any make (three corners) | this commit |
-| comp_char, compos | decision 19 / 22 / 19 ns at 1 mV (tt / ss_cold / ff_hot); 1.24 uW at tt; noise estimate 0.20 mV rms; offset sigma 1.04 mV (30 samples, tt) | this commit |
-| cdac_settle, ss_cold | sampling 13.2 time constants in P0; largest DAC-step error 1.9 mV at the decision | this commit |
-| ra_store, tt | stored gain 11.90 at +-s (code 16), settled fraction 0.991 (4.7 time constants), compression 2.40 % at +-s, 25.9 pJ a store, RA 13.3 uW and bias 0.76 uW at 512 kS/s; gain against code 0..31 monotonic, 6.81 to 15.72 (-42.8 / +32.2 % of code 16, about 0.3 a code) | this commit (run 2026-12-20) |
-| ra_store, three corners | settled fraction 0.956 / 0.868 / 0.997, 3.1 / 2.0 / 5.8 time constants; hold droop 0.0066 LSB at ff_hot; offset sigma 0.34 mV (16 samples, tt) | before VB lost its decoupling capacitor and the units went from eleven to nine fingers; not rerun |
-| ra_start, ss_cold | RA tail within 0.5 % 4.1 us after a 10 us supply ramp | this commit |
+| 1.0 (first cut) | -75.94 / -75.05 / -75.19 | -86.6 |
+| 1.2 | -76.72 / -75.84 / -75.98 | -87.3 |
+| **1.3 (chosen)** | -77.07 / -76.19 / -76.32 | -87.7 |
+| 1.4 | -77.40 / -76.51 / -76.67 | -88.0 |
+
+Cu = 1.3 pF is the smallest on a 0.1 pF grid whose 3-sigma draw meets -76 dBc in all three sets (one
+set's 0.135 % quantile is about its second-worst draw and moves by about 0.9 dB between sets).
+
+### Power at Cu = 1.3 pF (the plan's lines at this Cu)
+
+The plan's power lines hold for C_DAC near 16 pF; the residue amplifier's load (3 C_LF) and the reference
+charge grow with Cu. At 1.3 pF the reference line becomes 4.6 uW and the residue amplifier's 15.6 uW at the
+plan's gm/ID, 26.7 uW in all: over the 25 uW row. What gave way is the residue amplifier's linear range:
+a moderate-inversion pair (gm/ID 22) held compression at +-s to 1.4 / 1.9 / 2.25 % but drew 18.85 uW
+(converter 27.1 uW, power bench at tt on commit 274962a); the pair is back in weak inversion (gm/ID 28.5)
+at 14.75 uW with 2.45 / 3.39 / 3.10 % (plan: 2 %; pending `ra_compression`). The power row's parts from
+the sign-off run are in the table above (`power`) and below.
+
+POWER_PARTS
+
+### Design runs of this commit
+
+Block benches (`signoff sim signoff/blocks.toml BENCH --corner C -j 1`, 2026-12-20, cells of this commit
+unless said; the residue amplifier's full sweeps ran in a scratch copy whose device lines equal this
+commit's, and the quick run at tt from the repository gave the same figures):
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ra_store: RA + bias power (uW) | 14.75 (13.99 + 0.76) | 8.61 | 28.92 |
+| ra_store: time constants in the store / settled fraction | 3.05 / 0.953 | 2.00 / 0.865 | 5.53 / 0.996 |
+| ra_store: stored gain at +-s, code 16 (small signal) | 11.02 (11.30) | 10.12 (10.47) | 10.91 (11.26) |
+| ra_store: stored gain extrapolated to full settling against DC | -0.17 % | +1.27 % | -1.81 % |
+| ra_store: compression at +-s | 2.45 % | 3.39 % | 3.10 % |
+| ra_store: trim ends against code 16 | -19.3 / +15.7 % | -20.7 / +17.5 % | -16.2 / +10.5 % |
+| ra_store: trim step (least .. largest), monotonic | 0.97 .. 1.29 %, yes | 1.11 .. 1.35 %, yes | 0.55 .. 1.15 %, yes |
+| ra_store: held tail gate, step at turn-on / left after a store (mV) | -0.23 / 0.02 | +0.26 / 0.01 | -0.92 / 0.02 |
+| ra_store: hold droop of Cr2 over two conversions (LSB) | | | 0.00074 |
+| ra_repeat: first store against the 101st | -0.024 % | | |
+| ra_start: tail settled after a valid supply | | 9.14 us | |
+| ra_store, 8 mismatch samples: offset sigma; untrimmed gain at code 16 | 0.44 mV; -6.5 .. +3.6 % | | |
+| ra_cp: the RA's top-plate load a side | 0.90 pF | | |
+| comp_char: decision at 1 mV; power (new output latch) | 19.1 ns; 1.30 uW | 22.6 ns; 0.83 uW | 19.1 ns; 2.24 uW |
+| drv_timing, drv on the RST load of both sides: make / break (run on a trial branch with this drv) | 3.46 / 0.64 ns | 4.06 / 0.89 ns | 3.36 / 0.52 ns |
+| drv_timing: drv_late's break after drv's, bottom-plate sampling (same trial branch) | 1.74 ns | 2.16 ns | 1.58 ns |
+
+The comparator at the crossed corners (`signoff sim signoff/crossings.toml comp_char`, nine corners, see
+`docs/design_review.rst`): decisions 17.3 to 26.2 ns, 0.83 to 2.24 uW.
+
+lf_caps, drawn (`signoff run signoff/lf_caps.toml`, SIGNOFF PASS): 210.78 x 271.54 um = 57,235 um2,
+652.7 fF of extracted wiring; Cr1 : Cr2 : Cr3 within 0.121 % of 2 : 1 : 1 over 30 mismatch samples at
+each corner (0.043 % at tt without mismatch); picture: `docs/lf_caps_layout.png` (`make png`).
+
+The converter's robustness run (`signoff sim signoff/blocks.toml sine --corner C --at nwords=128`, 142
+conversions, 20 ns step, on commit 245a754 with the first-cut residue amplifier): ran through at tt and
+ss_cold; harmonic 2 / 3 -67.5 / -71.5 dBc (tt), -62.7 / -63.0 dBc (ss_cold), in-band SNDR estimate 70.8 /
+69.9 dB; these harmonic figures sit at the fit's floor (an ideal loop in numpy reads -73 to -77 dBc at 128
+words): 128 words cannot separate a -76 dBc harmonic from shaped quantization noise.
 
 ## Use
 
-Operating conditions this first cut was built for: VDD 1.08 to 1.32 V, 0 to 70 C; VREFP = 1.0 V,
-VREFN = VSS, VCM = 0.5 V, VCMT = 0.3 V from the bench; CLK 4.096 MHz. Hold RST_N low for at least 10 us
-after the supply is valid (the residue amplifier's bias settles in 4.1 us at ss_cold); the cal bench
+Operating conditions: VDD 1.08 to 1.32 V, 0 to 70 C; VREFP = 1.0 V, VREFN = VSS, VCM = 0.5 V, VCMT =
+0.3 V from the bench; CLK 4.096 MHz. Hold RST_N low for at least 10 us after the supply is valid (the
+residue amplifier's tail settles 9.14 us after a valid supply at ss_cold, benches/ra_start.sp); the cal bench
 ramps the supplies from zero in 10 us and releases reset 10 us later. TEST (read at reset release): 00
 calibrate then convert, 01 trim = TRIM_IN then convert, 10 calibrate then repeat the gain probe, 11
 calibrate then convert with a one-unit residue step every 8th conversion. DVALID rises 13 conversions
@@ -91,14 +138,12 @@ with the packages in `requirements.txt`, and the IHP SG13G2 kit under `$PDK_ROOT
 
     make build   # the controller as a d_cosim library: build/cosim/ctrl_cosim.so
     make demo    # the converter at tt on 0.03 V: calibration, the trim found and the first words
-    make test    # the whole sign-off: signoff run signoff/nova_hush.toml
+    make layout  # the drawn blocks from their Magic scripts: build/layout/lf_caps.gds (under a second)
+    make test    # the whole sign-off: signoff run signoff/lf_caps.toml, then signoff/nova_hush.toml
 
-The whole sign-off (`make test`, the same as `.ci/run`) took 4896 s (82 minutes) on 8 cores in a clean
-clone on 2026-12-20, over the plan's 75 minutes (R13; pending). Its verdict then was SIGNOFF FAIL only
-because `signoff/pending` was still empty; the pending list was written from that run's failures
-afterwards and checked for syntax, not by another whole run.
+CI_TIME
 
-`make demo` on 2026-12-20 (this commit's cells, tt, vin = 0.03 V): reset released at 3.06 us, CAL_DONE
+`make demo` on 2026-12-20 with the first cut's cells (commit 58bcf0f; not rerun on this commit's cells), tt, vin = 0.03 V: reset released at 3.06 us, CAL_DONE
 after 11 conversions, DVALID after 13, trim T = 15, first words 15 17 15 17 15 17 15 16 17 15 16 16 17 15
 16 16, mean 15.938 against the ideal 15.980.
 
@@ -111,9 +156,11 @@ off; `SIGNOFF OPEN` means all that failed is on the pending list (`signoff/pendi
 | path | what |
 |---|---|
 | cells/*.spice | one block a file: cdac, lf_caps, lf_switch, ra, ra_trim, ra_bias, comp, drv, drv_late; the top nova_hush.spice (instances only) |
+| layout/lf_caps.tcl | the loop-filter capacitors drawn by a Magic script (`make layout` writes build/layout/lf_caps.gds) |
+| model/cdac_mismatch.py | the model's first part: CDAC mismatch distortion and the unit capacitor's sizing |
 | rtl/ctrl.sv, rtl/ctrl_cosim.sv | the controller and its co-simulation wrapper |
-| benches/ | the sign-off benches (cal, untrimmed, dc, power, compos) and the block benches (ra_*, cdac_settle, comp_char, drv_timing) |
+| benches/ | the sign-off benches (cal, untrimmed, dc, power, compos), the drawn block's bench (lf_ratio) and the block benches (ra_store, ra_repeat, ra_start, ra_drift, ra_cp, cdac_settle, comp_char, drv_timing, sine) |
 | tests/ctrl_tb.sv | the controller's self-checking Verilator bench (scripts/ctrl_bench.sh) |
-| scripts/ | build, demo, controller bench and controller power (Yosys + OpenSTA) |
-| signoff/ | nova_hush.toml (the sign-off: benches, cells), the locked nova_hush.limits.toml, pending; blocks.toml (block benches for designing, not the sign-off) |
-| docs/ | interfaces.md, review.md (R1..R13), design-notes.md, design_review.rst (second review of the plan) |
+| scripts/ | build, demo, controller bench and controller power (Yosys + OpenSTA), the transient profile, the layout picture |
+| signoff/ | nova_hush.toml (the sign-off: benches, cells), the locked nova_hush.limits.toml, pending; lf_caps.toml (the drawn block: DRC, LVS, extraction, its ratio row); blocks.toml (block benches for designing) and crossings.toml (the crossed corners), neither the sign-off |
+| docs/ | interfaces.md, review.md (R1..R13, F1..F7), design-notes.md, design_review.rst (second review of the plan; the crossed corners), lf_caps_layout.png |

@@ -50,9 +50,13 @@ store of conversion n, so only Cr1 and the pair that was just shared are reset b
     ra_bias  VB VDD VSS
 
 RA: PMOS pair with sources on TAIL, rhigh loads to VSS; OUTP - OUTN = +G (INP - INN) (OUTP is the drain of
-the INN device). ra_trim: the tail current source from VDD into TAIL, mirrored from VB, switched by EN, its
-size set by T[4:0] (code 16 = nominal, higher code = more current = more gain). ra_bias: constant-gm bias
-with start-up, always on while VDD is up.
+the INN device). ra_trim: the tail current source from VDD into TAIL, 51 + code identical fingers mirrored
+from VB (code 16 = nominal, higher code = more current = more gain), switched at the drains. Its fingers'
+gates sit on a held node that a hold switch joins to VB only while the RA is off: the switch opens at once
+when ENB falls and the tail turns on about 1 ns after EN rises; the tail turns off at once when EN falls
+and the switch closes about 1 ns after ENB rises. EN and ENB are both used; with both at VDD (a bench's DC
+operating point) the tail is on and the hold closed. ra_bias: constant-gm bias with start-up, always on
+while VDD is up; its reference is stacks of the tail's finger, so the mirror ratio is a count of fingers.
 
     comp     INP INN CLK OUTP OUTN VB VDD VSS
 
