@@ -7,8 +7,8 @@ or the pending row that says it does not yet. "Run" names the command and corner
 | R | finding, in short | covered by | state |
 |---|---|---|---|
 | R1 | makes waited half a period; the store could not fit in P7 | tests/ctrl_tb.sv checks every half period against the phase tables (store only in P7, reset only in P6 low, shares only P1..P6 fall, no share with a store or reset, RST with a share only in the calibration's P4); benches/drv_timing.sp shows break before make at three corners (`signoff sim ... drv_timing`, tt / ss_cold / ff_hot: breaks 0.3 to 0.8 ns, makes 3.2 to 4.0 ns, drv_late's break 1.5 to 2.1 ns after drv's, 0.8 ns or more before any make); the cal bench reads the stored charge | covered at tt; the drivers at three corners |
-| R2 | the RA could not settle in the store window; settled fraction moved beyond the trim | benches/ra_store.sp: settled fraction 0.956 / 0.868 / 0.997 (3.1 / 2.0 / 5.8 time constants) at tt / ss_cold / ff_hot, 23 pJ a store at tt, before the bias lost its decoupling capacitor; with the final cells at tt 0.991 (4.7 time constants), 25.9 pJ (ss_cold and ff_hot not rerun); untrimmed row | covered; ss_cold sits at the plan's lower limit of 2 time constants |
-| R3 | trim range did not close | benches/ra_store.sp gain against code 0..31 at three corners, monotonic, -38 / +28 % at tt, -34 / +19.8 % at ff_hot (short of +20 % by 0.2 %); rows ra_gain_untrimmed and ra_gain_trimmed with mismatch samples | partly: both rows ran with 8 samples at three corners (README); the untrimmed spread (-5.7 .. +16.2 %) is beyond the plan's 10 % and ff_hot's top of range was +19.8 % (pending) |
+| R2 | the RA could not settle in the store window; settled fraction moved beyond the trim | benches/ra_store.sp at Cu = 1.3 pF: settled fraction 0.953 / 0.865 / 0.996 (3.05 / 2.00 / 5.53 time constants) at tt / ss_cold / ff_hot, 27.3 pJ a store at tt (2026-12-20, this commit's cells); untrimmed row | covered; ss_cold sits at the plan's lower limit of 2 time constants |
+| R3 | trim range did not close | benches/ra_store.sp gain against code 0..31 at three corners: monotonic, steps 0.55 to 1.35 %, ends -19.3 / +15.7 % (tt), -20.7 / +17.5 % (ss_cold), -16.2 / +10.5 % (ff_hot); rows ra_gain_untrimmed and ra_gain_trimmed with mismatch samples | partly: ra_gain_trimmed met at all 24 samples (README); the range's top at tt and both ends at ff_hot short of 17 % (pending ra_trim_range); at ss_cold the calibration ends at codes 20 to 30 (pending ss_trim_centre) |
 | R4 | a hard-wired dummy put the mean word at vin/LSB + 16 | tests/ctrl_tb.sv checks the final DAC level (w - 15.5) LSB for every word; dc bench at vin = -0.6, 0.03, 0.6 V | covered: dc_error within -0.0425 .. +0.0875 LSB in 53 of 54 runs over three corners and six samples (sign-off run of 2026-12-20); one run stopped in ngspice (pending) |
 | R5 | calibration shared Cr2 crossed only | cells/lf_switch.spice has SH2S and SH2X, both gates always present; cal bench probe at tt reads g near 1 | covered at tt |
 | R6 | calibration decided one phase after the share | controller decides at P3 fall in calibration (tests/ctrl_tb.sv); share switches about 1 kohm at ss_cold; the calibration's top reset now lasts P4 and P5 so that groups coming back from VREFP through the NMOS VCM switch settle (design notes); cal bench at ss_cold, 8 samples | ra_gain_trimmed at ss_cold: -3.01 .. +0.68 % over 8 samples (sign-off run of 2026-12-20), one sample 0.01 % outside (pending) |
@@ -29,10 +29,10 @@ that carries this table unless said.
 
 | F | finding, in short | covered by | state |
 |---|---|---|---|
-| F1 | trim -45/+30 % at 3 % a code; untrimmed spread -5.7 .. +16.2 % from a one-finger tail reference and the kick | ra_trim: a tail of identical fingers, one finger a code; ra_bias: the reference is stacks of the same finger (the mirror ratio a count of fingers); ra_store prints trim_lo_pct, trim_hi_pct, the largest and smallest step and monotonic at three corners; rows ra_gain_untrimmed and ra_gain_trimmed with 8 samples at three corners | FIGURES_F1 |
-| F2 | stored gain not set by ratios: the enable kicked the tail mirror's gate (stored 11.19 against DC 10.25 at ss_cold) | ra_trim: the tail's gates sit on a held node, isolated from the bias during every store, with kick-cancelling dummy fingers; ra_store prints the stored gain extrapolated to full settling against the DC gain and the bias nodes' excursion; benches/ra_repeat.sp: 102 stores after the supply ramp, the first against the hundredth | FIGURES_F2 |
-| F3 | compression 3.7 % at ss_cold; the search aims at the chord at s, not the gain residues see | ra_store prints compression at +-s at three corners; the dc bench prints the loop gain the normal conversions' residues see at the calibrated trim (fit_gain_err_pct) beside the row's chord (cal.gain_err_pct) | FIGURES_F3 |
-| F4 | converter transients stopped with "timestep too small" in comparator decisions | cause found and fixed: the comparator's NAND output latch had a floating stack node kicked 0.23 V below VSS (design notes); the trial deck of the first stop runs through; benches/sine.sp (block bench `sine`): a -2 dBFS sine after calibration, at the converter decks' 20 ns step and at 5 ns (`--at tstep=5n`); the sign-off run voids no run | FIGURES_F4 |
-| F5 | CI 78 minutes; 12 to 16 s of CPU a conversion | profile of one conversion (scripts/tran_profile.py: the drivers were about 78 % of the CPU); drivers that make only the gate each switch takes (drv_n, drv_p); dc 34 -> 29 conversions, cal 19 -> 16, untrimmed 24 -> 16; the whole `.ci/run` time in the README | FIGURES_F5 |
-| F6 | the CDAC unit was the first cut's 1.0 pF | model/cdac_mismatch.py (the model's first part): harmonics 2 to 8 at the 3-sigma draw of three sets of 1000 seeded draws; Cu = 1.3 pF (worst set -76.19 dBc; 1.0 pF gave -75.05, 1.2 pF -75.84); cdac.spice and lf_caps.spice carry it; the power bench at that Cu | FIGURES_F6 |
+| F1 | trim -45/+30 % at 3 % a code; untrimmed spread -5.7 .. +16.2 % from a one-finger tail reference and the kick | ra_trim: a tail of identical fingers, one finger a code; ra_bias: the reference is stacks of the same finger (the mirror ratio a count of fingers); ra_store prints trim_lo_pct, trim_hi_pct, the largest and smallest step and monotonic at three corners; rows ra_gain_untrimmed and ra_gain_trimmed with 8 samples at three corners | trim ends -19.3 / +15.7 % (tt), -20.7 / +17.5 % (ss_cold), -16.2 / +10.5 % (ff_hot), steps 0.55 to 1.35 %, monotonic (ra_store, 2026-12-20): steps met, the top end and ff_hot's ends short of 17 % (pending ra_trim_range); untrimmed gain at code 16 over 8 samples at tt -6.5 .. +3.6 % (was -5.7 .. +16.2 %); ra_gain_trimmed met at all 24 samples on the schematic of ra and ra_trim (sign-off run, README), not yet on their extracted layout (pending layout_ra, layout_ra_trim) |
+| F2 | stored gain not set by ratios: the enable kicked the tail mirror's gate (stored 11.19 against DC 10.25 at ss_cold) | ra_trim: the tail's gates sit on a held node, isolated from the bias during every store, with kick-cancelling dummy fingers; ra_store prints the stored gain extrapolated to full settling against the DC gain and the bias nodes' excursion; benches/ra_repeat.sp: 102 stores after the supply ramp, the first against the hundredth | met: stored gain extrapolated to full settling against DC -0.17 / +1.27 / -1.81 % (tt / ss_cold / ff_hot; limit 3 %); held gate's step at turn-on -0.23 / +0.26 / -0.92 mV and 0.01 to 0.02 mV left after a store; ra_repeat at tt: first store against the 101st -0.024 % (ra_store, ra_repeat, 2026-12-20). The drift after trim at converter level: pending review2_trim_drift |
+| F3 | compression 3.7 % at ss_cold; the search aims at the chord at s, not the gain residues see | ra_store prints compression at +-s at three corners; the dc bench prints the loop gain the normal conversions' residues see at the calibrated trim (fit_gain_err_pct) beside the row's chord (cal.gain_err_pct) | compression 2.45 / 3.39 / 3.10 % (tt / ss_cold / ff_hot; plan 2 %): missed, power first (pending ra_compression, three recorded attempts in the design notes); the calibration still aims at the chord (pending cal_aim); dc at tt (moderate-inversion RA of commit 274962a, trim 13): chord +1.35 %, fitted +1.84 % |
+| F4 | converter transients stopped with "timestep too small" in comparator decisions | cause found and fixed: the comparator's NAND output latch had a floating stack node kicked 0.23 V below VSS (design notes); the trial deck of the first stop runs through; benches/sine.sp (block bench `sine`): a -2 dBFS sine after calibration, at the converter decks' 20 ns step and at 5 ns (`--at tstep=5n`); the sign-off run voids no run | fixed at the cause; the sign-off run's converter transients: see the README (no run voided where it reports so); the robustness sine ran 142 conversions at tt and ss_cold at the 20 ns step (commit 245a754); the 5 ns step and the full length are not run (pending robust_sine) |
+| F5 | CI 78 minutes; 12 to 16 s of CPU a conversion | profile of one conversion (scripts/tran_profile.py: the drivers were about 78 % of the CPU); drivers that make only the gate each switch takes (drv_n, drv_p); dc 34 -> 29 conversions, cal 19 -> 16, untrimmed 24 -> 16; the whole `.ci/run` time in the README | cal 259 -> 160 s and dc 565 -> 433 s of CPU at tt; untrimmed 572 -> 292 s; the whole run's time in the README (pending ci_time, sim_time); the lighter drivers were tried and not taken (design notes) |
+| F6 | the CDAC unit was the first cut's 1.0 pF | model/cdac_mismatch.py (the model's first part): harmonics 2 to 8 at the 3-sigma draw of three sets of 1000 seeded draws; Cu = 1.3 pF (worst set -76.19 dBc; 1.0 pF gave -75.05, 1.2 pF -75.84); cdac.spice and lf_caps.spice carry it; the power bench at that Cu | met: Cu = 1.3 pF in cdac.spice and lf_caps.spice (README, the sizing run); the power bench at this Cu in the README |
 | F7 | a second harmonic near -76 dBc at tt with nominal devices | a mirror test (TEST 01, trim 16, DC +-0.3 V): the top-plate difference at +0.3 V equals minus that at -0.3 V within 1.6 uV at tt and 0.38 uV at ss_cold for residues up to 250 mV, where -76 dBc would need about 90 uV; the sine bench's harmonic fit reads the measurement's floor (-67 to -73 dBc at 128 words for an ideal loop in numpy), so the review's -76 dBc from 512 words is most likely shaped quantization noise; a harmonic at that level needs the model's thousands of words to be seen (the model issue) | no asymmetry found in the circuit; the model carries the check |
