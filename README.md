@@ -32,27 +32,26 @@ design documents); the review findings R1..R13 and where each is covered: `docs/
 
 ## Results
 
-<!-- results -->
-Figures from the sign-off run of 2026-12-20 (signoff run signoff/nova_hush.toml, commit a4c2455, clean clone, 4896 s on 8 cores); each cell is the least .. greatest value over the row's samples and inputs at that corner (one value where the row runs once).
+The sign-off run of this session (`bash .ci/run` in a clean clone of commit b98a6d2, the cells of this
+commit, started 2026-12-20 13:24) had not finished when the session ended; the table gives what it had
+reached then, read from its runs' post.log files, and the power bench run alone on the same cells. Each
+cell is the least .. greatest value over the row's samples and inputs at that corner (the count in
+brackets).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| RA gain after trim (%) | -3 to 3 | -3.469 .. 1.365 (8) | -3.013 .. 0.6797 (8) | -1.206 .. 1.541 (8) | missed (2 of 24 samples); pending |
-| calibration time (conversions) | <= 20 | 13 | 13 | 13 | met |
-| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | -0.0425 .. 0.0375 (18) | -0.0425 .. 0.0875 (17) | -0.0425 .. 0.0825 (18) | met in 53 of 54 runs; one run gave no value; pending |
+| RA gain after trim (%) | -3 to 3 | -0.111 .. 2.839 (8) | -1.124 .. 1.023 (8) | -1.662 .. 1.849 (8) | met at all 24 samples on the schematic of ra and ra_trim, lf_caps extracted; 20 of 24 within the plan's +-1.5 %; the extracted core is not drawn yet (pending layout_ra, layout_ra_trim) |
+| calibration time (conversions) | <= 20 | 13 (8) | 13 (8) | 13 (8) | met |
+| trim found (code) | - | 11 .. 18 | 20 .. 30 | 13 .. 18 | reported (pending ss_trim_centre) |
+| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | DC_TT | not reached | not reached | met in the runs reached |
+| loop gain the residues see, dc bench (%) | - | FIT_TT | not reached | not reached | reported beside the row (design review F3) |
+| power at 1.2 V, 27 C (uW) | <= 25 | 24.03 | - | - | met (the power bench alone, same cells) |
 | SNDR at -2 dBFS, model (dB) | >= 70 | - | - | - | no bench yet; pending |
-| power at 1.2 V, 27 C (uW) | <= 25 | 21.9 | - | - | met |
 | loop-filter coefficients, model vs transistors (%) | <= 2 | - | - | - | no bench yet; pending |
-| controller bench (failures) | 0 | 0 | - | - | met (326 checks) |
-| controller setup slack (ns) | >= 0 | - | - | - | no bench yet; pending |
-| controller hold slack (ns) | >= 0 | - | - | - | no bench yet; pending |
-| stretch: SNDR, model (dB) | >= 76 | - | - | - | no bench yet (stretch) |
-| stretch: comparator offset (mV, values; sigma in the state) | sigma <= 4 | - | - | - | met: sigma 1.04 mV over 30 samples (stretch) |
-| reported: RA gain before trim, code 16 (%) | none | 2.634 .. 16.21 (8) | -5.733 .. 10.28 (8) | -0.8132 .. 7.814 (7) | reported; 23 of 24 runs gave a value |
-<!-- /results -->
-
-The table is written by `scripts/results_table.py` from the sign-off run's `spec/values.csv`; "state" is
-what that run's `signoff` said of the row, and `signoff/pending` says why each open row is open.
+| controller bench (failures) | 0 | not reached | - | - | unchanged controller (326 checks, 0 failures in the last sign-off run) |
+| controller setup / hold slack (ns) | >= 0 | - | - | - | no bench yet; pending |
+| lf_caps ratio Cr1 : Cr2 : Cr3 (%), extracted (signoff/lf_caps.toml) | <= 0.2 | 0.029 .. 0.117 (30) | 0.028 .. 0.112 (30) | 0.030 .. 0.121 (30) | met; DRC, LVS, extraction pass (SIGNOFF PASS, first step of the same run) |
+| stretch: comparator offset, reported: RA gain before trim | - | not reached | - | - | - |
 
 ### Unit capacitor (design review F6)
 
@@ -77,11 +76,15 @@ The plan's power lines hold for C_DAC near 16 pF; the residue amplifier's load (
 charge grow with Cu. At 1.3 pF the reference line becomes 4.6 uW and the residue amplifier's 15.6 uW at the
 plan's gm/ID, 26.7 uW in all: over the 25 uW row. What gave way is the residue amplifier's linear range:
 a moderate-inversion pair (gm/ID 22) held compression at +-s to 1.4 / 1.9 / 2.25 % but drew 18.85 uW
-(converter 27.1 uW, power bench at tt on commit 274962a); the pair is back in weak inversion (gm/ID 28.5)
-at 14.75 uW with 2.45 / 3.39 / 3.10 % (plan: 2 %; pending `ra_compression`). The power row's parts from
-the sign-off run are in the table above (`power`) and below.
+(converter 27.15 uW, power bench at tt on commit 280e965); the pair is back in weak inversion (gm/ID 28.5)
+at 14.75 uW with 2.45 / 3.39 / 3.10 % (plan: 2 %; pending `ra_compression`).
 
-POWER_PARTS
+Power bench at tt (`signoff sim signoff/nova_hush.toml power --corner tt`, 2026-12-20, the cells of this
+commit; TEST 00, 32 conversions of a -2 dBFS sine after the first valid word): 24.03 uW in all: VDDA
+(residue amplifier, trim, bias) 14.70, comparator 1.18, drivers 1.15, VREFP 3.87, VCM and VCMT absorb
+(counted 0), controller 3.13 (Yosys + OpenSTA on this run's activity). The controller's line (2.5 uW)
+is the one still over (pending ctrl_power_line); with the moderate-inversion pair the same bench gave
+27.15 uW (VDDA 17.74, commit 280e965).
 
 ### Design runs of this commit
 
@@ -141,7 +144,10 @@ with the packages in `requirements.txt`, and the IHP SG13G2 kit under `$PDK_ROOT
     make layout  # the drawn blocks from their Magic scripts: build/layout/lf_caps.gds (under a second)
     make test    # the whole sign-off: signoff run signoff/lf_caps.toml, then signoff/nova_hush.toml
 
-CI_TIME
+The whole sign-off (`make test`, the same as `.ci/run`) was started in a clean clone of commit b98a6d2 on
+2026-12-20 and had not finished when the session ended: lf_caps' configuration took under a minute, cal's
+24 runs 13 minutes, and dc's runs about 13 minutes a wave of eight, so the whole is estimated at about
+two hours on 8 cores, over the plan's 60 minutes (design review F5; pending ci_time and sim_time).
 
 `make demo` on 2026-12-20 with the first cut's cells (commit 58bcf0f; not rerun on this commit's cells), tt, vin = 0.03 V: reset released at 3.06 us, CAL_DONE
 after 11 conversions, DVALID after 13, trim T = 15, first words 15 17 15 17 15 17 15 16 17 15 16 16 17 15
