@@ -3,14 +3,15 @@ nova-hush untrimmed: the loop gain g = G/G0 at the mid trim code, no calibration
 * between two code centres, so the residues spread). benches/untrimmed_post.py regresses the top-plate
 * difference after the share (before the first decision) on 2 u[n-1] - u[n-2], the residues held during
 * the previous stores: the slope is g, from node voltages; the half-LSB step at P6 gives G0.
-* 16 conversions: the post needs 12 stores after release and regresses over 12 points here (24
-* conversions gave 20 points; at tt 5.17 % with 24 against 4.99 % with 16 on a trial branch whose drivers
-* differed; CPU 572 s against 292 s: design review F5).
+* 14 conversions: 13 stores end within the run (conversion 0 starts at the first CLK rise after release)
+* and the post needs 12, so it regresses over 10 points (24 conversions gave 20 points; at tt 5.17 % with
+* 24 against 4.99 % with 16 on a trial branch whose drivers differed; CPU 572 s against 292 s with 16:
+* design review F5).
 .include benches/converter.inc
 .param vin = 0.03
 .param tck = 244.140625n
 .param t_rel = {3u + tck/4}
-.param t_stop = {t_rel + 16 * 8 * tck}
+.param t_stop = {t_rel + 14 * 8 * tck}
 
 VDDA vdda 0 {vdd}
 VDDC vddc 0 {vdd}
