@@ -9,7 +9,7 @@
 * RA and its bias take 14.75 uW at tt (the moderate-inversion pair of gm/ID 21 took 18.85 uW).
 * Linear range: the compression of a pair at +-s is set by its gm/ID (1.4 % at 21, ~2.5 % at 28.5,
 * s = 22.7 mV); at 2.45 / 3.39 / 3.10 % (tt / ss_cold / ff_hot) it misses the plan's 2 % line, which
-* gives way to the power row (lead's decision; listed as unmet with its figure).
+* gives way to the binding power row (listed as unmet with its figure).
 * Common mode: the loads R_L meet at M, and M drives the gates of two NMOS sinks at the outputs.
 * For the common mode the sinks are diodes (all drain current flows in them); for the difference M
 * is a virtual ground and the sinks are their output resistance. No bias node from outside.
