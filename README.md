@@ -43,8 +43,8 @@ brackets).
 | RA gain after trim (%) | -3 to 3 | -0.111 .. 2.839 (8) | -1.124 .. 1.023 (8) | -1.662 .. 1.849 (8) | met at all 24 samples on the schematic of ra and ra_trim, lf_caps extracted; 20 of 24 within the plan's +-1.5 %; the extracted core is not drawn yet (pending layout_ra, layout_ra_trim) |
 | calibration time (conversions) | <= 20 | 13 (8) | 13 (8) | 13 (8) | met |
 | trim found (code) | - | 11 .. 18 | 20 .. 30 | 13 .. 18 | reported (pending ss_trim_centre) |
-| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | DC_TT | not reached | not reached | met in the runs reached |
-| loop gain the residues see, dc bench (%) | - | FIT_TT | not reached | not reached | reported beside the row (design review F3) |
+| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | -0.0875 .. 0.025 (18) | -0.0875 .. 0.025 (18) | -0.025 .. -0.025 (4) | met in the 40 of 54 runs reached; none voided |
+| loop gain the residues see, dc bench (%) | - | 0.4727 .. 3.29 (18) | -0.599 .. 8.265 (18) | 1.938 .. 4.648 (4) | reported beside the row (design review F3) |
 | power at 1.2 V, 27 C (uW) | <= 25 | 24.03 | - | - | met (the power bench alone, same cells) |
 | SNDR at -2 dBFS, model (dB) | >= 70 | - | - | - | no bench yet; pending |
 | loop-filter coefficients, model vs transistors (%) | <= 2 | - | - | - | no bench yet; pending |
