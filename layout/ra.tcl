@@ -6,12 +6,12 @@
 # It writes build/layout/ra.gds (cell ra and its device cells ra_*). Every device is drawn by the
 # kit's generators (sg13g2::sg13_lv_pmos_draw, sg13_lv_nmos_draw, rhigh_draw, cap_cmim_draw);
 # placement, straps and labels are by hand here. Magic leaves an rhigh's nSD (7/0) and EXTBlock
-# (111/0) out of its GDS: the last step adds both over each rhigh body and its end poly (grown
-# 0.18 um, as the kit's rhigh PCell draws them) with KLayout.
+# (111/0) out of its GDS: the last step adds both over each rhigh body and its end poly with
+# KLayout (grown 0.18 um, as the kit's rhigh PCell draws them, and gaps under 0.31 um closed).
 #
 # Floorplan (x = 0 is the axis of the two halves; the P half, INP and OUTP, is on the left):
 #
-#   top     XCN1 (INP / OUTP)        TAIL        XCN2 (INN / OUTN)       cap_cmim, 24 um apart
+#   top     XCN1 (INP / OUTP)        TAIL        XCN2 (INN / OUTN)       cap_cmim, centres 24 um apart
 #           INP stack                                         INN stack    M4 to TopMetal1 at the sides
 #   pair    D  A  B  B  A  D     row 1      A = XM1 (INP, OUTN), B = XM2 (INN, OUTP):
 #           ---- INP, INN ----   gate channel                4 units of 150u/0.25u ng=15 a side,
@@ -31,6 +31,9 @@
 # XR0 (0.5u x 110u) is ten segments of 11u in series, joined by Metal2 (the schematic's one resistor;
 # LVS merges the series). The cross caps are spaced, never abutting (the kit's LVS does not extract
 # abutting MIM capacitors; IHP-Open-PDK issue "LVS behaviour with parallel MIM Capacitors").
+# Extracted wiring (signoff extract, 2026-12-20): INP 57.8 / INN 57.9 fF, OUTP 171.9 / OUTN 172.3 fF
+# (of which ~130 fF a side to TAIL, mostly the interleaved source and drain strips).
+# Size 54.0 um x 78.7 um, 4252 um2 (scripts/layout_png.py).
 # Labels: on metal in the top cell; ports made in the schematic's order.
 
 set out build/layout/ra.gds
