@@ -25,7 +25,7 @@ controller's flow and the datasheet; what is not met or not built is listed in `
                                                                                 |                                               |
         Cr1 (5.2 pF), Cr2 | Cr3 (2.6 pF) a side, joined second plates <---------+--> residue amplifier --> store in P7          | 47 controls
         (cells/lf_caps.spice, drawn by layout/lf_caps.tcl; cells/lf_switch.spice)    (cells/ra.spice, ra_trim, ra_bias)             v
-                                                                                switch drivers, break before make (cells/drv.spice, drv_late.spice)
+                                                                                switch drivers, break before make (cells/drv.spice, drv_late.spice; trim bits: trim_inv.spice)
 
 Ports, levels and the phase tables: `docs/interfaces.md`. The plan: nova-hush architecture (shared
 design documents); the review findings R1..R13 and where each is covered: `docs/review.md`.

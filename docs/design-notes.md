@@ -83,6 +83,22 @@ each block's list. Figures name the bench and corner that showed them.
   made the calibration run both passes to the ends (T_A 31, T_B 0): gear integration smooths away the
   comparator's regeneration (about 1.5 ns) once the step exceeds about twice it, so decisions below a
   fraction of a mV never resolve. Fix: the tolerances stay; cost is cut by device count and conversions.
+- CI time, second pass (design review F5; the whole run timed out at CI's 120 minutes on commit efe56dc).
+  Profile of a 4-conversion dc trial at tt (`rusage everything`, perf): 88 % of the time is the devices'
+  load (the PSP model's evaluation and its pow/log/exp), the matrix 5 %, at 4.5 Newton iterations a time
+  point; KLU in place of Sparse 1.3 saved nothing (a load-bound circuit). ngspice cuts trtol to 1 because
+  of the XSPICE devices; xtrtol = 2, 3 and 5 took 14, 22 and 27 % of the iterations off, and a 60 ns
+  maximum step 5 % more. Tried on a whole cal run at ss_cold (sample 1 of the sign-off run of b98a6d2:
+  trim 24, -1.12 %): xtrtol 3 ended at trim 20 (-4.89 %), xtrtol 3 with a 60 ns step at trim 29
+  (+4.36 %), the 60 ns step alone at trim 23 (-1.43 %); a 5 ns step (-1.18 %), chgtol 1e-14 (-1.13 %)
+  and reltol 1e-4 (-1.10 %) all ended at trim 24. So the decks' settings are converged and any looser
+  truncation-error control moves the calibration's decisions: not taken. What was taken cuts devices,
+  which every time point evaluates, active or not: the trim bits are static during conversions, so their
+  five 8-device drivers became one minimum inverter each (trim_inv, -30 MOS), and groups 3 and 2 switch
+  alike on both CDAC sides in every mode (the controller's expressions are equal), so one driver serves
+  both sides (-6 drivers, -48 MOS): 588 -> 510 MOS in the converter. The nominal cal runs at tt and
+  ss_cold read the same trim and gain within 0.001 % before and after (tt: 16, -0.830 / -0.831 %;
+  ss_cold: 25, -0.920 / -0.921 %; `signoff sim ... cal --samples 0`, 2026-12-20).
 - dc dropped four valid words and cal ran three conversions past what it reads. Fix: dc averages the
   first 16 valid words (29 conversions), cal runs 16 conversions (dc at tt 565 -> 433 s, cal 259 ->
   160 s of CPU, /usr/bin/time at a machine load of 2 to 3.5).

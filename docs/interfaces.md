@@ -12,7 +12,7 @@ Start-up calibration); where this page is more precise, this page is what the ce
 | VREFP / VREFN | vref = 1.0 V / VSS | bench |
 | VCM | 0.5 V: input common mode, bottom plates' mid level | bench |
 | VCMT | 0.3 V: top-plate and loop-filter reset level | bench |
-| logic | 0 / VDD; every controller output passes a `drv` before it reaches a switch | bridges |
+| logic | 0 / VDD; every switching controller output passes a `drv` before it reaches a switch (groups 3 and 2 of both CDAC sides share one driver each: the controller's N twins of those outputs equal the P ones and are left unconnected); the static trim bits T[4:0] reach ra_trim directly, each with one `trim_inv` for its complement | bridges |
 
 ## Leaf cells (cells/NAME.spice, one subcircuit a file, ports in this order)
 
@@ -69,6 +69,11 @@ OUTP = 1 when V(INP) > V(INN). VB is available for an optional preamplifier.
 OUT follows IN: its rise (a switch's make) is delayed by about 3 ns, its fall (a break) within about
 0.5 ns; OUTB is the complement of OUT. drv_late is the same with its break delayed by about 1.5 ns more
 (used for SMP, so that the top plates open before the bottom plates: bottom-plate sampling).
+
+    trim_inv IN OUT VDD VSS
+
+A minimum inverter: OUT = not IN. One a trim bit makes TkB for ra_trim's bit switch from the
+controller's static Tk.
 
 ## Top (cells/nova_hush.spice, instances only, not a listed cell)
 
