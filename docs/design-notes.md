@@ -84,7 +84,7 @@ each block's list. Figures name the bench and corner that showed them.
   comparator's regeneration (about 1.5 ns) once the step exceeds about twice it, so decisions below a
   fraction of a mV never resolve. Fix: the tolerances stay; cost is cut by device count and conversions.
 - CI time, second pass (design review F5; the whole run timed out at CI's 120 minutes on commit efe56dc).
-  Profile of a 4-conversion dc trial at tt (`rusage everything`, perf): 88 % of the time is the devices'
+  Profile of a 4-conversion dc trial at tt (`rusage everything`, perf): about 86 % of the time is the devices'
   load (the PSP model's evaluation and its pow/log/exp), the matrix 5 %, at 4.5 Newton iterations a time
   point; KLU in place of Sparse 1.3 saved nothing (a load-bound circuit). ngspice cuts trtol to 1 because
   of the XSPICE devices; xtrtol = 2, 3 and 5 took 14, 22 and 27 % of the iterations off, and a 60 ns
