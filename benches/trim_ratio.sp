@@ -8,14 +8,16 @@
 * Prints: the tail current at codes 0, 16, 31 (uA), the ratios I0/I16 and I31/I16 and
 * ratio_err_pct = 100 * max(|I0/I16 / (51/67) - 1|, |I31/I16 / (82/67) - 1|); over all 32 codes
 * the largest and smallest step between adjacent codes in % of the code-16 current (one finger is
-* 100/67 = 1.49 %), and the largest step's error against one finger in %.
+* 100/67 = 1.49 %).
 * One run is one mismatch sample: the codes are set by alterparam and reset within it.
 
 .param code = 16
+* TAIL: one value at every corner (vtail may be moved with signoff sim --at vtail=...)
+.param vtail = 0.9
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 {vdd}
-VTAIL tail 0 0.9
+VTAIL tail 0 {vtail}
 
 * ---- VB: 8 reference fingers, diode-connected
 XREF vb vb vdd vdd sg13_lv_pmos w=2.8u l=0.35u ng=8
@@ -60,7 +62,6 @@ let err = 100*maximum(e)
 let steps = 100*(itail[1,31] - itail[0,30])/i16
 let smax = maximum(steps)
 let smin = minimum(steps)
-let serr = 100*(smax/(100/67) - 1)
 let i0u = i0*1e6
 let i16u = i16*1e6
 let i31u = i31*1e6
@@ -73,6 +74,5 @@ echo "ratio31 = $&r31"
 echo "ratio_err_pct = $&err"
 echo "step_max_pct = $&smax"
 echo "step_min_pct = $&smin"
-echo "step_max_err_pct = $&serr"
 .endc
 .end

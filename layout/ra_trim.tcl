@@ -12,7 +12,9 @@
 # Floorplan (x to the right, y up; um):
 #
 #   C_R (cap_cmim 36.5 x 36.5)   | finger array, 7 rows x (tap D 14 fingers D tap) | switches and logic
-#   x -41.7 .. -4.0              | x -3.1 .. 26.4                                    | x 27.5 .. ~62
+#   x -41.7 .. -4.0              | x -3.1 .. 26.4, y -4.0 .. 28.2                    | x 27.5 .. 71.1
+#   y -7.15 .. 30.55             |                                                   |
+#   VSS rail (Metal3) along the bottom, y -8.65; the cell is 112.82 x 39.50 um = 4456 um2.
 #
 # Finger array. The tail's reference (the stacks of ra_bias, another cell) is counted in the same finger,
 # and a code step is one finger against the 51 of the fixed part: what must not move is each bit's ratio to
