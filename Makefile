@@ -2,7 +2,8 @@
 #   make build   the controller (rtl/) as a d_cosim library for ngspice: build/cosim/ctrl_cosim.so
 #   make demo    the converter at tt on a DC input: calibration, the trim found and a few words
 #   make layout  the drawn blocks' layouts from their Magic scripts (layout/): build/layout/lf_caps.gds,
-#                build/layout/ra.gds (ra.tcl also runs KLayout to add the rhigh layers Magic leaves out)
+#                build/layout/ra.gds (ra.tcl also runs KLayout to add the rhigh layers Magic leaves out),
+#                build/layout/ra_trim.gds
 #   make png     the layout pictures in docs/ (KLayout), committed with their generator scripts/layout_png.py
 #   make test    the whole sign-off: each drawn block's configuration (signoff/lf_caps.toml), then
 #                signoff run signoff/nova_hush.toml (its last line is the verdict: SIGNOFF PASS/OPEN/FAIL)
@@ -20,7 +21,7 @@ build/cosim/ctrl_cosim.so: rtl/ctrl.sv rtl/ctrl_cosim.sv scripts/build_cosim.sh
 # Magic draws each layout from its script; the GDS is built, never committed.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/lf_caps.gds build/layout/ra.gds
+layout: build/layout/lf_caps.gds build/layout/ra.gds build/layout/ra_trim.gds
 
 build/layout/lf_caps.gds: layout/lf_caps.tcl
 	mkdir -p build/layout
@@ -34,7 +35,13 @@ build/layout/ra.gds: layout/ra.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ra.tcl < /dev/null > build/layout/ra.log 2>&1
 	grep -q "written to $@" build/layout/ra.log || { cat build/layout/ra.log; rm -f $@; exit 1; }
 
-png: docs/lf_caps_layout.png docs/ra_layout.png
+build/layout/ra_trim.gds: layout/ra_trim.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ra_trim.tcl < /dev/null > build/layout/ra_trim.log 2>&1
+	grep -q "written to $@" build/layout/ra_trim.log || { cat build/layout/ra_trim.log; rm -f $@; exit 1; }
+
+png: docs/lf_caps_layout.png docs/ra_layout.png docs/ra_trim_layout.png
 
 docs/lf_caps_layout.png: build/layout/lf_caps.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/lf_caps.gds -rd cell=lf_caps -rd png=$@
@@ -45,7 +52,10 @@ demo: build
 docs/ra_layout.png: build/layout/ra.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/ra.gds -rd cell=ra -rd png=$@
 
-BLOCKS = lf_caps ra
+docs/ra_trim_layout.png: build/layout/ra_trim.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/ra_trim.gds -rd cell=ra_trim -rd png=$@
+
+BLOCKS = lf_caps ra ra_trim
 
 test: build layout
 	@for b in $(BLOCKS); do echo "==== signoff run signoff/$$b.toml"; signoff run signoff/$$b.toml || exit 1; done

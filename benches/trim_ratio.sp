@@ -3,8 +3,11 @@
 * EN = ENB = VDD: the DC state in which the tail is on and the hold switch closed (VBH = VB), as the
 * cell's comments say. VB comes from a reference of the same finger inside the deck: 8 fingers of PMOS
 * 0.35u x 0.35u, diode-connected, fed 11.2 uA (1.4 uA a finger, the tail's code step at tt), so VB
-* sits where ra_bias puts it in the converter. TAIL is held at 0.9 V at every corner (the RA pair's
-* common source at tt).
+* sits where ra_bias puts it in the converter. TAIL is held where the RA pair puts it at code 16 in
+* operation (inputs at VCMT = 0.3 V, tail on: the operating point of ra + ra_trim + ra_bias, 2026-12-20:
+* 0.708 V at tt, 0.741 V at ss_cold, 0.668 V at ff_hot; 0.700 to 0.747 V over codes 0 to 31): the
+* parameter vtail, set by each corner of signoff/ra_trim.toml. Held at 0.9 V instead, the fingers keep
+* about 0.18 V at ss_cold and the ratio misses 1 % in 7 of 30 samples (design notes, layout).
 * Prints: the tail current at codes 0, 16, 31 (uA), the ratios I0/I16 and I31/I16 and
 * ratio_err_pct = 100 * max(|I0/I16 / (51/67) - 1|, |I31/I16 / (82/67) - 1|); over all 32 codes
 * the largest and smallest step between adjacent codes in % of the code-16 current (one finger is
@@ -12,8 +15,7 @@
 * One run is one mismatch sample: the codes are set by alterparam and reset within it.
 
 .param code = 16
-* TAIL: one value at every corner (vtail may be moved with signoff sim --at vtail=...)
-.param vtail = 0.9
+* TAIL: vtail comes from the corner (signoff/ra_trim.toml); signoff sim --at vtail=... moves it
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 {vdd}

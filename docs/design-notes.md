@@ -254,3 +254,45 @@ each block's list. Figures name the bench and corner that showed them.
 - cap_cmim's top plate (PLUS) is TopMetal1, joined to the MIM by Vmim over a Metal5 bottom plate (the
   kit's model file still says Metal3 in a comment); Magic's extraction puts the MIM (top) node first, and
   LVS matched on that basis.
+- ra, drawn (layout/ra.tcl): at full source/drain via coverage the generator's Metal2 strips on the 2.7u
+  sinks came 0.15 um from their own gate bar (M2.b: 0.21 um). Fix: vias over 90 % of each finger.
+- ra: gate stubs 1.5 um off a unit's centre came 0.09 um from the next fingers' gate-via Metal2 (M2.b).
+  Fix: each stub sits on a finger's gate contact, two finger pitches from the centre.
+- ra: Magic writes no nSD (7/0) or EXTBlock (111/0) for rhigh; EXTBlock grown 0.18 um a stripe left
+  0.12 um gaps between stripes 0.48 um apart (EXTB.b: 0.31 um). Fix: the script's last step adds both
+  layers with KLayout over each resistor and closes gaps under 0.31 um (grow and shrink by 0.155 um).
+- ra: XR0's grounded end kept only a 0.36 x 0.37 um Metal2 patch (M2.d: 0.144 um2). Fix: 0.4 x 0.4 um.
+- ra: Magic moved the VDD and VSS labels from the tap rings' Metal1 to the contact layer (no check failed).
+  Fix: those labels sit on the dummies' Metal2 plates.
+- ra_trim, drawn (layout/ra_trim.tcl): the generated device cells were saved to a folder of their own, so
+  `getcell` placed empty cells and LVS saw no devices. Fix: `addpath` that folder.
+- ra_trim: with `viagate 0` the generator's gate contact has only 0.16 um of Metal1, so a Via1 0.2 um above
+  its centre missed it and the switch block's gates were open. Fix: a Metal1 bridge to the Via1.
+- ra_trim: M1.d in 386 places (the unused second row of gate contacts and the narrow devices'
+  source/drain Metal1 under 0.09 um2). Fix: gate contacts on one side only, source/drain Metal1
+  lengthened 0.3 um away from the gate. M1.b at the 1u-long inverters with `polycov 100`: `polycov 30`.
+  M1.b notches from a 0.3 um Via1 pad on a 0.26 um bridge: the pad made as wide as the bridge.
+- ra_trim: the PMOS row's n-well ended at the centre of its last tap (NW.d, NW.e, LU.b) and the fingers'
+  own wells stuck out below the array's (NW.b). Fix: the row end moved past the tap and the array's well
+  extended 1 um below the first row. Lone Via2/Via3 landing pads on the VBH stack (M3.d): a 0.6 x 0.3 um
+  Metal3 pad, and no Via3 where Metal4 meets Metal4.
+- ra_trim: `cap_cmim_draw` limits w and l to 30 um (its wmax / lmax defaults) without a message. Fix:
+  wmax / lmax set to 36.5 for C_R.
+- signoff's DRC markers are in the coordinates of its checked.gds, shifted here by +8 um in y: subtract
+  the shift before looking in the script.
+- ra_trim's row (tail current at codes 0 and 31 against code 16 within 1 % of the finger count, 30
+  samples a corner) first held TAIL at 0.9 V at every corner: at ss_cold the fingers then keep about
+  0.18 V, the enable switch's drop moves with the code, and the ratio missed 1 % in 7 of 30 samples on the
+  schematic (1.43 %) and the layout (1.31 %) alike (0.64 % without mismatch; the layout and the schematic
+  agree to five digits without mismatch). In operation the pair holds TAIL at 0.708 / 0.741 / 0.668 V (tt
+  / ss_cold / ff_hot, operating point of ra + ra_trim + ra_bias at code 16, inputs at VCMT). Fix of the
+  bench: TAIL at that point a corner. Then 1.012 % at ss_cold sample 29, 1 of 90 values over 1 %
+  (`signoff run signoff/ra_trim.toml`, 2026-12-20): finger mismatch of the 0.35u x 0.35u fingers (sigma
+  about 0.33 %); open (pending ra_trim:spec:trim_ratio). The same run's steps between adjacent codes, in
+  current: largest 1.66 to 2.34 % of the code-16 current at the bit-4 carry (one finger is 1.49 %),
+  smallest 0.43 to 1.41 %, the schematic alike.
+- Extraction makes every drawn finger its own device (ra: 134 MOS against the schematic's 4; ra_trim:
+  about 140 against 38), and a converter run evaluates every device at every time point: a cal run with
+  the drawn ra took about 30 % longer than with its schematic. CI's converter benches keep the schematics
+  of ra and ra_trim (signoff/nova_hush.toml); signoff/nova_hush_core.toml simulates the drawn core, run
+  outside CI (pending ra_gain_trimmed_extracted).
