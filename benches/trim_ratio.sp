@@ -5,7 +5,8 @@
 * 0.35u x 0.35u, diode-connected, fed 11.2 uA (1.4 uA a finger, the tail's code step at tt), so VB
 * sits where ra_bias puts it in the converter. TAIL is held where the RA pair puts it at code 16 in
 * operation (inputs at VCMT = 0.3 V, tail on: the operating point of ra + ra_trim + ra_bias, 2026-12-20:
-* 0.708 V at tt, 0.741 V at ss_cold, 0.668 V at ff_hot; 0.700 to 0.747 V over codes 0 to 31): the
+* 0.708 V at tt, 0.741 V at ss_cold, 0.668 V at ff_hot; 0.658 to 0.747 V over codes 0 to 31 and the three
+* corners): the
 * parameter vtail, set by each corner of signoff/ra_trim.toml. Held at 0.9 V instead, the fingers keep
 * about 0.18 V at ss_cold and the ratio misses 1 % in 7 of 30 samples (design notes, layout).
 * Prints: the tail current at codes 0, 16, 31 (uA), the ratios I0/I16 and I31/I16 and
