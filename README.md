@@ -14,9 +14,12 @@ Detection" (chapter 2, the architecture and the residue amplifier).
 Where it stands: the whole converter runs in transistors at the three corners with mismatch. The CDAC's
 unit capacitor is sized by the model's mismatch part (Cu = 1.3 pF); the residue amplifier was redesigned
 for that load (its tail's gate held through every store, a trim of identical fingers, a weak-inversion
-pair that keeps the power row); the loop-filter capacitors are drawn in Magic and simulated extracted.
-Still to come: the layout of the residue amplifier and its trim branch, the behavioural model, the
-controller's flow and the datasheet; what is not met or not built is listed in `signoff/pending`.
+pair that keeps the power row). The core is drawn in Magic: the loop-filter capacitors, the residue
+amplifier and its trim branch, each signed off on its own (DRC, LVS, extraction, one row); the
+converter's sign-off simulates the loop-filter capacitors extracted and the amplifier and its trim from
+their schematics (their extracted fingers cost too much simulation time for CI; a configuration of its
+own simulates the drawn core). Still to come: the behavioural model, the controller's flow and the
+datasheet; what is not met or not built is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -134,6 +137,9 @@ calibrate then convert, 01 trim = TRIM_IN then convert, 10 calibrate then repeat
 calibrate then convert with a one-unit residue step every 8th conversion. DVALID rises 13 conversions
 after reset release in 00, 10, 11.
 
+Recalibrate (a reset pulse: 13 conversions) when the die temperature has moved by 35 C since the last
+calibration: the trimmed gain drifts by about 0.04 % a degree (converter-level drift check, below).
+
 
 Tools the project needs on PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim and
 `ngspice vlnggen`, Verilator, Icarus Verilog, Yosys (read_slang built in), OpenSTA (`sta`), Python 3.11
@@ -141,8 +147,9 @@ with the packages in `requirements.txt`, and the IHP SG13G2 kit under `$PDK_ROOT
 
     make build   # the controller as a d_cosim library: build/cosim/ctrl_cosim.so
     make demo    # the converter at tt on 0.03 V: calibration, the trim found and the first words
-    make layout  # the drawn blocks from their Magic scripts: build/layout/lf_caps.gds (under a second)
-    make test    # the whole sign-off: signoff run signoff/lf_caps.toml, then signoff/nova_hush.toml
+    make layout  # the drawn blocks from their Magic scripts: build/layout/{lf_caps,ra,ra_trim}.gds
+    make png     # the layout pictures in docs/ (KLayout)
+    make test    # the whole sign-off: signoff run signoff/{lf_caps,ra,ra_trim}.toml, then signoff/nova_hush.toml
 
 The whole sign-off (`make test`, the same as `.ci/run`) was started in a clean clone of commit b98a6d2 on
 2026-12-20 and had not finished when the session ended: lf_caps' configuration took under a minute, cal's
@@ -161,12 +168,12 @@ off; `SIGNOFF OPEN` means all that failed is on the pending list (`signoff/pendi
 
 | path | what |
 |---|---|
-| cells/*.spice | one block a file: cdac, lf_caps, lf_switch, ra, ra_trim, ra_bias, comp, drv, drv_late; the top nova_hush.spice (instances only) |
-| layout/lf_caps.tcl | the loop-filter capacitors drawn by a Magic script (`make layout` writes build/layout/lf_caps.gds) |
+| cells/*.spice | one block a file: cdac, lf_caps, lf_switch, ra, ra_trim, ra_bias, comp, drv, drv_late, trim_inv; the top nova_hush.spice (instances only) |
+| layout/lf_caps.tcl, ra.tcl, ra_trim.tcl | the drawn core: Magic scripts with the kit's device generators, placement and straps by hand (`make layout` writes build/layout/*.gds) |
 | model/cdac_mismatch.py | the model's first part: CDAC mismatch distortion and the unit capacitor's sizing |
 | rtl/ctrl.sv, rtl/ctrl_cosim.sv | the controller and its co-simulation wrapper |
-| benches/ | the sign-off benches (cal, untrimmed, dc, power, compos), the drawn block's bench (lf_ratio) and the block benches (ra_store, ra_repeat, ra_start, ra_drift, ra_cp, cdac_settle, comp_char, drv_timing, sine) |
+| benches/ | the sign-off benches (cal, untrimmed, dc, power, compos), the drawn blocks' benches (lf_ratio, ra_os, trim_ratio) and the block benches (ra_store, ra_repeat, ra_start, ra_drift, ra_cp, cdac_settle, comp_char, drv_timing, sine) |
 | tests/ctrl_tb.sv | the controller's self-checking Verilator bench (scripts/ctrl_bench.sh) |
 | scripts/ | build, demo, controller bench and controller power (Yosys + OpenSTA), the transient profile, the layout picture |
-| signoff/ | nova_hush.toml (the sign-off: benches, cells), the locked nova_hush.limits.toml, pending; lf_caps.toml (the drawn block: DRC, LVS, extraction, its ratio row); blocks.toml (block benches for designing) and crossings.toml (the crossed corners), neither the sign-off |
-| docs/ | interfaces.md, review.md (R1..R13, F1..F7), design-notes.md, design_review.rst (second review of the plan; the crossed corners), lf_caps_layout.png |
+| signoff/ | nova_hush.toml (the sign-off: benches, cells), the locked nova_hush.limits.toml, pending; lf_caps.toml, ra.toml, ra_trim.toml (each drawn block: DRC, LVS, extraction, its one row); nova_hush_core.toml (the converter with the drawn core extracted, outside CI); blocks.toml (block benches for designing) and crossings.toml (the crossed corners), neither the sign-off |
+| docs/ | interfaces.md, review.md (R1..R13, F1..F7), design-notes.md, design_review.rst (second review of the plan; the crossed corners), the layout pictures lf_caps_layout.png, ra_layout.png, ra_trim_layout.png |
