@@ -114,18 +114,38 @@ commit's, and the quick run at tt from the repository gave the same figures):
 | drv_timing, drv on the RST load of both sides: make / break (run on a trial branch with this drv) | 3.46 / 0.64 ns | 4.06 / 0.89 ns | 3.36 / 0.52 ns |
 | drv_timing: drv_late's break after drv's, bottom-plate sampling (same trial branch) | 1.74 ns | 2.16 ns | 1.58 ns |
 
-The comparator at the crossed corners (`signoff sim signoff/crossings.toml comp_char`, nine corners, see
-`docs/design_review.rst`): decisions 17.3 to 26.2 ns, 0.83 to 2.24 uW.
+The crossed corners (`signoff sim signoff/crossings.toml BENCH --corner ...`, nine corners: ss cold at
+1.32 V, ff hot at 1.08 V, ss hot at 1.08 V, sf and fs cold and hot at 1.08 V, ss with bcs passives, ff
+with wcs; 2026-12-20; `docs/design_review.rst`): comparator decisions 17.3 to 26.2 ns; drivers make 3.1
+to 5.0 ns and break 0.5 to 1.0 ns after their input, break before make everywhere; CDAC sampling and
+top reset 17 to 64 time constants in their phase; the tail settles 3.5 to 8.2 us after the supply ramp;
+the residue amplifier stores 2.09 to 5.50 time constants, its stored gain within -2.2 to +1.5 % of DC,
+compression 2.38 to 3.36 %. Nothing failed that the locked corners do not already show.
 
-lf_caps, drawn (`signoff run signoff/lf_caps.toml`, SIGNOFF PASS): 210.78 x 271.54 um = 57,235 um2,
-652.7 fF of extracted wiring; Cr1 : Cr2 : Cr3 within 0.121 % of 2 : 1 : 1 over 30 mismatch samples at
-each corner (0.043 % at tt without mismatch); picture: `docs/lf_caps_layout.png` (`make png`).
+Drift after trim at converter level (nominal devices; `docs/design_review.rst`, case 1): +2.82 % (ss,
+calibrated at 0 C, converting at 70 C) and +2.56 % (ff, 70 C to 0 C); the datasheet's advice: recalibrate
+after 35 C (Use).
+
+The drawn core (each `signoff run signoff/BLOCK.toml`, 2026-12-20; pictures from `make png`):
+
+| block | size (um) | area (um2) | its row | verdict |
+|---|---|---|---|---|
+| lf_caps (`docs/lf_caps_layout.png`) | 210.78 x 271.54 | 57,235 | Cr1 : Cr2 : Cr3 within 0.121 % of 2 : 1 : 1 (limit 0.2 %), 30 samples a corner; 652.7 fF of wiring | SIGNOFF PASS |
+| ra (`docs/ra_layout.png`) | 54.00 x 78.73 | 4,252 | input offset sigma 0.432 / 0.455 / 0.408 mV (tt / ss_cold / ff_hot; limit 0.5 mV), 30 samples a corner; INP / INN wiring 57.8 / 57.9 fF, OUTP / OUTN 171.9 / 172.3 fF | SIGNOFF PASS |
+| ra_trim (`docs/ra_trim_layout.png`) | 112.82 x 39.50 | 4,456 | tail current at codes 0 and 31 against code 16 within 1 % of the finger count: 0.158 to 1.012 %, 1 of 90 values over, at ss_cold (pending `ra_trim:spec:trim_ratio`) | SIGNOFF OPEN |
+
+The converter with the drawn core extracted (`signoff sim signoff/nova_hush_core.toml cal --samples 0`,
+outside CI, nominal devices): ra_gain_trimmed -1.25 % (trim 12) at tt, +0.39 % (26) at ss_cold, -0.43 %
+(12) at ff_hot, 13 conversions each: within the row; the 24 mismatch samples on the drawn core are not
+run (pending `ra_gain_trimmed_extracted`).
 
 The converter's robustness run (`signoff sim signoff/blocks.toml sine --corner C --at nwords=128`, 142
-conversions, 20 ns step, on commit 245a754 with the first-cut residue amplifier): ran through at tt and
-ss_cold; harmonic 2 / 3 -67.5 / -71.5 dBc (tt), -62.7 / -63.0 dBc (ss_cold), in-band SNDR estimate 70.8 /
-69.9 dB; these harmonic figures sit at the fit's floor (an ideal loop in numpy reads -73 to -77 dBc at 128
-words): 128 words cannot separate a -76 dBc harmonic from shaped quantization noise.
+conversions of a 4 kHz -2 dBFS sine after calibration, nominal devices, 2026-12-20, cells of commit
+8d832ab): ran through at tt and ss_cold at the 20 ns step; harmonic 2 / 3 -72.2 / -75.5 dBc and in-band
+SNDR estimate 76.0 dB at tt (trim 16); -57.8 / -62.2 dBc and 62.5 dB at ss_cold (trim 25). The 5 ns step
+at tt also ran through: -76.2 / -82.1 dBc, 75.5 dB, trim 16. 128 words put the harmonic figures' floor near -73 to -77 dBc for an ideal loop, and higher
+by as much as the in-band noise is: at ss_cold the noise is 13.5 dB above tt's (pending `robust_sine`,
+`cal_aim`).
 
 ## Use
 
