@@ -7,9 +7,11 @@
 #   make png     the layout pictures in docs/ (KLayout), committed with their generator scripts/layout_png.py
 #   make test    the whole sign-off: each drawn block's configuration (signoff/lf_caps.toml), then
 #                signoff run signoff/nova_hush.toml (its last line is the verdict: SIGNOFF PASS/OPEN/FAIL)
+#   make signoff-full  the whole sign-off with the dc row's bench (signoff/nova_hush_full.toml), outside
+#                CI: about two hours on 8 cores
 #   make ctrl    the controller's self-checking bench alone
 
-.PHONY: all build layout png demo test ctrl lock clean
+.PHONY: all build layout png demo test signoff-full ctrl lock clean
 
 all: build
 
@@ -61,6 +63,9 @@ test: build layout
 	@for b in $(BLOCKS); do echo "==== signoff run signoff/$$b.toml"; signoff run signoff/$$b.toml || exit 1; done
 	@echo "==== signoff run signoff/nova_hush.toml"
 	signoff run signoff/nova_hush.toml
+
+signoff-full: build layout
+	signoff run signoff/nova_hush_full.toml
 
 ctrl:
 	bash scripts/ctrl_bench.sh

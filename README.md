@@ -169,7 +169,8 @@ with the packages in `requirements.txt`, and the IHP SG13G2 kit under `$PDK_ROOT
     make demo    # the converter at tt on 0.03 V: calibration, the trim found and the first words
     make layout  # the drawn blocks from their Magic scripts: build/layout/{lf_caps,ra,ra_trim}.gds
     make png     # the layout pictures in docs/ (KLayout)
-    make test    # the whole sign-off: signoff run signoff/{lf_caps,ra,ra_trim}.toml, then signoff/nova_hush.toml
+    make test    # CI's sign-off: signoff run signoff/{lf_caps,ra,ra_trim}.toml, then signoff/nova_hush.toml
+    make signoff-full  # the whole sign-off with the dc row's bench (signoff/nova_hush_full.toml), outside CI
 
 The whole sign-off (`make test`, the same as `.ci/run`) was started in a clean clone of commit b98a6d2 on
 2026-12-20 and had not finished when the session ended: lf_caps' configuration took under a minute, cal's
@@ -180,9 +181,12 @@ two hours on 8 cores, over the plan's 60 minutes (design review F5; pending ci_t
 after 11 conversions, DVALID after 13, trim T = 15, first words 15 17 15 17 15 17 15 16 17 15 16 16 17 15
 16 16, mean 15.938 against the ideal 15.980.
 
-`make test` is the project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means all that failed is on the pending list (`signoff/pending`), which CI prints.
-`.ci/run` installs the Python packages, runs `make test` and prints the pending list.
+`make test` is CI's sign-off and `make signoff-full` the whole one; `signoff` is the sign-off command
+this project needs. The last line of each is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF
+OPEN` means all that failed is on the pending list (`signoff/pending`), which CI prints. CI's sign-off
+runs every row's bench but dc_error's, whose 54 converter runs alone take about 70 minutes of the
+machine: CI lists that row as open, with the figures of the whole sign-off's last run. `.ci/run`
+installs the Python packages, runs `make test` and prints the pending list.
 
 ## Files
 

@@ -99,6 +99,15 @@ each block's list. Figures name the bench and corner that showed them.
   both sides (-6 drivers, -48 MOS): 588 -> 510 MOS in the converter. The nominal cal runs at tt and
   ss_cold read the same trim and gain within 0.001 % before and after (tt: 16, -0.830 / -0.831 %;
   ss_cold: 25, -0.920 / -0.921 %; `signoff sim ... cal --samples 0`, 2026-12-20).
+- The whole sign-off with 510 MOS still took about two hours in a clean clone on the 8-core machine
+  (cells of commit c00010a, 2026-12-20: the three block configurations 6 minutes, cal's 24 runs 16, dc's
+  54 runs about 80 at 10 to 13 minutes a run with eight sharing the machine, then power and untrimmed):
+  eight ngspice runs side by side each ran 1.68 times slower than one alone (a 4-conversion trial: 52 s
+  alone, 85 to 90 s with eight), and dc alone is 54 calibrations and 864 words. Decision: CI's sign-off
+  (signoff/nova_hush.toml, make test) runs every row's bench but dc's; the whole sign-off with dc is
+  signoff/nova_hush_full.toml (make signoff-full), run outside CI, and CI lists dc_error as open with that
+  run's figures. What would bring dc back: fewer devices a conversion (the drivers are 296 of the 510
+  MOS: a driver of fewer devices whose make delay does not cost crowbar power in its output stage).
 - dc dropped four valid words and cal ran three conversions past what it reads. Fix: dc averages the
   first 16 valid words (29 conversions), cal runs 16 conversions (dc at tt 565 -> 433 s, cal 259 ->
   160 s of CPU, /usr/bin/time at a machine load of 2 to 3.5).
