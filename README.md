@@ -35,26 +35,37 @@ design documents); the review findings R1..R13 and where each is covered: `docs/
 
 ## Results
 
-The sign-off run of this session (`bash .ci/run` in a clean clone of commit b98a6d2, the cells of this
-commit, started 2026-12-20 13:24) had not finished when the session ended; the table gives what it had
-reached then, read from its runs' post.log files, and the power bench run alone on the same cells. Each
-cell is the least .. greatest value over the row's samples and inputs at that corner (the count in
-brackets).
+<!-- results -->
+Figures from CI's sign-off (`bash .ci/run` in a clean clone of commit d970391, 2026-12-20, 2574 s on 8 cores) and, for the DC error, the whole sign-off run of commit c00010a (same cells); each cell is the least .. greatest value over the row's samples and inputs at that corner (one value where the row runs once). The DC error, the trims and the dc bench's loop gain are read from the runs' post.log files.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| RA gain after trim (%) | -3 to 3 | -0.111 .. 2.839 (8) | -1.124 .. 1.023 (8) | -1.662 .. 1.849 (8) | met at all 24 samples on the schematic of ra and ra_trim, lf_caps extracted; 20 of 24 within the plan's +-1.5 %; the extracted core is not drawn yet (pending layout_ra, layout_ra_trim) |
-| calibration time (conversions) | <= 20 | 13 (8) | 13 (8) | 13 (8) | met |
-| trim found (code) | - | 11 .. 18 | 20 .. 30 | 13 .. 18 | reported (pending ss_trim_centre) |
-| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | -0.0875 .. 0.025 (18) | -0.0875 .. 0.025 (18) | -0.025 .. -0.025 (4) | met in the 40 of 54 runs reached; none voided |
-| loop gain the residues see, dc bench (%) | - | 0.4727 .. 3.29 (18) | -0.599 .. 8.265 (18) | 1.938 .. 4.648 (4) | reported beside the row (design review F3) |
-| power at 1.2 V, 27 C (uW) | <= 25 | 24.03 | - | - | met (the power bench alone, same cells) |
-| SNDR at -2 dBFS, model (dB) | >= 70 | - | - | - | no bench yet; pending |
-| loop-filter coefficients, model vs transistors (%) | <= 2 | - | - | - | no bench yet; pending |
-| controller bench (failures) | 0 | not reached | - | - | unchanged controller (326 checks, 0 failures in the last sign-off run) |
-| controller setup / hold slack (ns) | >= 0 | - | - | - | no bench yet; pending |
-| lf_caps ratio Cr1 : Cr2 : Cr3 (%), extracted (signoff/lf_caps.toml) | <= 0.2 | 0.029 .. 0.117 (30) | 0.028 .. 0.112 (30) | 0.030 .. 0.121 (30) | met; DRC, LVS, extraction pass (SIGNOFF PASS, first step of the same run) |
-| stretch: comparator offset, reported: RA gain before trim | - | not reached | - | - | - |
+| RA gain after trim (%) | -3 to 3 | -1.874 .. 1.318 (8) | -1.737 .. 0.3512 (8) | -1.32 .. 0.821 (8) | met at all 24 samples (21 within the plan's +-1.5 %), on the schematic of ra and ra_trim with lf_caps extracted; the drawn core extracted: -1.25 / +0.39 / -0.43 % at nominal devices, outside CI (pending ra_gain_trimmed_extracted) |
+| calibration time (conversions) | <= 20 | 13 | 13 | 13 | met |
+| trim found (code) | - | 13 .. 20 (8) | 20 .. 30 (8) | 13 .. 20 (8) | reported (pending ss_trim_centre) |
+| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | -0.0425 .. 0.025 (18) | -0.0875 .. 0.025 (18) | -0.0425 .. -0.025 (15) | not run in CI (time): the whole sign-off's 51 runs met; 3 ff_hot runs void (pending nova_hush:spec:dc_error, converter_tstep) |
+| loop gain the residues see, dc bench of the whole sign-off (%) | - | -1.174 .. 2.56 (18) | 0.2858 .. 8.305 (18) | 1.431 .. 3.814 (15) | reported beside the row (design review F3; pending cal_aim) |
+| SNDR at -2 dBFS, model (dB) | >= 70 | - | - | - | no bench yet (pending) |
+| power at 1.2 V, 27 C (uW) | <= 25 | 23.94 | - | - | met (VDDA 14.70, comparator 1.18, drivers 1.06, VREFP 3.87, controller 3.13) |
+| loop-filter coefficients, model vs transistors (%) | <= 2 | - | - | - | no bench yet (pending) |
+| controller bench (failures) | 0 | 0 | - | - | met |
+| controller setup slack (ns) | >= 0 | - | - | - | no flow yet (pending) |
+| controller hold slack (ns) | >= 0 | - | - | - | no flow yet (pending) |
+| stretch: SNDR, model (dB) | >= 76 | - | - | - | no bench yet (pending) |
+| stretch: comparator offset (mV, values; sigma in the state) | sigma <= 4 | - | - | - | met: sigma 1.044 mV of 30 samples |
+| reported: RA gain before trim, code 16 (%) | none | -3.697 .. 5.275 (8) | -12.23 .. -3.688 (8) | -0.6762 .. 5.476 (8) | reported (plan R3: 3 sigma <= 10 %; pending untrimmed_spread) |
+<!-- /results -->
+
+CI's sign-off (`bash .ci/run` in a clean clone of commit d970391, 2026-12-20, 8 cores; every row's bench
+but dc_error's) took 2574 s (42.9 minutes; plan: 60) and ended `SIGNOFF OPEN nova_hush`. The block configurations in the same run: lf_caps and
+ra SIGNOFF PASS, ra_trim SIGNOFF OPEN (its ratio row, pending). The dc row comes from the whole sign-off
+(`signoff run` of the configuration that then held the dc bench, the same as today's
+signoff/nova_hush_full.toml, in a clean clone of commit c00010a, whose cells equal this commit's; stopped
+once its 54 dc runs had ended, 101 minutes after it started): 51 runs within the row, three ff_hot runs
+void ("timestep too small" in comparator decisions; design review F4 open, pending `converter_tstep`).
+The same run's cal runs read as CI's (the runs are deterministic): all 24 within -1.87 .. +1.32 %, 21 of
+24 within the plan's +-1.5 %, 13 conversions everywhere; trims 13 .. 20 (tt), 20 .. 30 (ss_cold), 13 ..
+20 (ff_hot).
 
 ### Unit capacitor (design review F6)
 
@@ -82,9 +93,9 @@ a moderate-inversion pair (gm/ID 22) held compression at +-s to 1.4 / 1.9 / 2.25
 (converter 27.15 uW, power bench at tt on commit 280e965); the pair is back in weak inversion (gm/ID 28.5)
 at 14.75 uW with 2.45 / 3.39 / 3.10 % (plan: 2 %; pending `ra_compression`).
 
-Power bench at tt (`signoff sim signoff/nova_hush.toml power --corner tt`, 2026-12-20, the cells of this
-commit; TEST 00, 32 conversions of a -2 dBFS sine after the first valid word): 24.03 uW in all: VDDA
-(residue amplifier, trim, bias) 14.70, comparator 1.18, drivers 1.15, VREFP 3.87, VCM and VCMT absorb
+Power bench at tt (CI's sign-off of commit d970391, 2026-12-20; TEST 00, 32 conversions of a -2 dBFS
+sine after the first valid word): 23.94 uW in all: VDDA (residue amplifier, trim, bias) 14.70,
+comparator 1.18, drivers 1.06 (1.15 before six drivers were shared), VREFP 3.87, VCM and VCMT absorb
 (counted 0), controller 3.13 (Yosys + OpenSTA on this run's activity). The controller's line (2.5 uW)
 is the one still over (pending ctrl_power_line); with the moderate-inversion pair the same bench gave
 27.15 uW (VDDA 17.74, commit 280e965).
@@ -172,10 +183,11 @@ with the packages in `requirements.txt`, and the IHP SG13G2 kit under `$PDK_ROOT
     make test    # CI's sign-off: signoff run signoff/{lf_caps,ra,ra_trim}.toml, then signoff/nova_hush.toml
     make signoff-full  # the whole sign-off with the dc row's bench (signoff/nova_hush_full.toml), outside CI
 
-The whole sign-off (`make test`, the same as `.ci/run`) was started in a clean clone of commit b98a6d2 on
-2026-12-20 and had not finished when the session ended: lf_caps' configuration took under a minute, cal's
-24 runs 13 minutes, and dc's runs about 13 minutes a wave of eight, so the whole is estimated at about
-two hours on 8 cores, over the plan's 60 minutes (design review F5; pending ci_time and sim_time).
+CI's sign-off (`.ci/run`, which runs `make test`) took 2574 s in a clean clone of commit d970391 with an
+empty HOME on 8 cores (2026-12-20): the three block configurations about 6 minutes, then the converter's
+rows about 37. The whole sign-off (`make signoff-full`) takes about two hours: its 54 dc runs alone
+ended 101 minutes after the start of the run of commit c00010a (design review F5; pending ci_time,
+sim_time, nova_hush:spec:dc_error).
 
 `make demo` on 2026-12-20 with the first cut's cells (commit 58bcf0f; not rerun on this commit's cells), tt, vin = 0.03 V: reset released at 3.06 us, CAL_DONE
 after 11 conversions, DVALID after 13, trim T = 15, first words 15 17 15 17 15 17 15 16 17 15 16 16 17 15

@@ -108,6 +108,11 @@ each block's list. Figures name the bench and corner that showed them.
   signoff/nova_hush_full.toml (make signoff-full), run outside CI, and CI lists dc_error as open with that
   run's figures. What would bring dc back: fewer devices a conversion (the drivers are 296 of the 510
   MOS: a driver of fewer devices whose make delay does not cost crowbar power in its output stage).
+- Open: in the whole sign-off run of commit c00010a three of the 18 ff_hot dc runs stopped with
+  "timestep too small" (step 2.5e-20 s, ngspice records no cause) at 6.10, 37.8 and 47.1 us, 12 to 18 ns
+  after a falling clock edge, in comparator decisions, where the first cut's stops fell; the output
+  latch fix held in every tt and ss_cold run and in all 24 cal runs. The mismatch draws differ from the
+  earlier run's (the device count changed), where 4 ff_hot dc runs went through. Not found yet.
 - dc dropped four valid words and cal ran three conversions past what it reads. Fix: dc averages the
   first 16 valid words (29 conversions), cal runs 16 conversions (dc at tt 565 -> 433 s, cal 259 ->
   160 s of CPU, /usr/bin/time at a machine load of 2 to 3.5).
