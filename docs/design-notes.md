@@ -112,7 +112,13 @@ each block's list. Figures name the bench and corner that showed them.
   "timestep too small" (step 2.5e-20 s, ngspice records no cause) at 6.10, 37.8 and 47.1 us, 12 to 18 ns
   after a falling clock edge, in comparator decisions, where the first cut's stops fell; the output
   latch fix held in every tt and ss_cold run and in all 24 cal runs. The mismatch draws differ from the
-  earlier run's (the device count changed), where 4 ff_hot dc runs went through. Not found yet.
+  earlier run's (the device count changed), where 4 ff_hot dc runs went through. Not found yet. The
+  shortest case repeats alone in 40 s at the same instant (ff_hot, vin +0.6, sample 2: 6.10157 us, the
+  run's deck with `.save all`, 2026-12-20): the steps before it were about 1.5 ns; the comparator's clock
+  driver's slow node is falling (its make), the StrongARM has just begun evaluating, x1 / x2 rising
+  together from 0.01 to 0.62 V within 0.1 mV of each other and o1 / o2 from -0.015 to 0.15 V within
+  2.5 mV: a Newton failure at the start of an evaluation from a nearly balanced input, no node out of
+  its rails. Next: the residue at that decision, and the latch's Jacobian near balance.
 - dc dropped four valid words and cal ran three conversions past what it reads. Fix: dc averages the
   first 16 valid words (29 conversions), cal runs 16 conversions (dc at tt 565 -> 433 s, cal 259 ->
   160 s of CPU, /usr/bin/time at a machine load of 2 to 3.5).
