@@ -313,6 +313,8 @@ each block's list. Figures name the bench and corner that showed them.
   smallest 0.43 to 1.41 %, the schematic alike.
 - Extraction makes every drawn finger its own device (ra: 134 MOS against the schematic's 4; ra_trim:
   about 140 against 38), and a converter run evaluates every device at every time point: a cal run with
-  the drawn ra took about 30 % longer than with its schematic. CI's converter benches keep the schematics
+  the drawn ra took about 30 % longer than with its schematic, and with ra and ra_trim both drawn about
+  45 % (about 385 against 260 s with three runs sharing the machine; signoff sim signoff/nova_hush_core.toml
+  cal --samples 0, 2026-12-20). CI's converter benches keep the schematics
   of ra and ra_trim (signoff/nova_hush.toml); signoff/nova_hush_core.toml simulates the drawn core, run
   outside CI (pending ra_gain_trimmed_extracted).
