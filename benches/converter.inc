@@ -11,6 +11,19 @@ XDUT vinp vinn vrefp 0 vcm vcmt vdda vddc vddd 0
 + c_sh1 c_sh2x c_sh3x c_sh2s c_sto1 c_sto2 c_sto3 c_lr1 c_lr2 c_lr3 c_raen c_compclk
 + c_t4 c_t3 c_t2 c_t1 c_t0 comp vtp vtn nova_hush
 
+* Step control on the comparator's decisions (design review F4; docs/design-notes.md). The decks' charge
+* tolerance (chgtol 1e-13, set for the picofarad arrays) is about a hundred times the charge on the
+* comparator's latch nodes (about 0.1 pF), so truncation error never limited the step there: gear stepped
+* 1 to 1.5 ns through a regeneration whose time constant at the latch's balanced point is about 0.35 ns,
+* damped the growing mode, held the latch at that point (no decision or the wrong one for inputs under
+* about 5 mV at tt, 20 mV at ff_hot, on the comparator alone) and, when it left, could not converge
+* ("timestep too small"). An ideal E source copies the latch's differential voltage o1 - o2 onto a
+* 100 pF capacitor of the deck's own, which puts it under the step control from about 1 mV up. It loads
+* no node of the converter and draws nothing from its supplies. Comparator alone: decisions right down to
+* 0.2 mV at tt, ss_cold and ff_hot; converter: about 28 % more time points.
+EWATCH cmp_watch 0 xdut.xcmp.o1 xdut.xcmp.o2 1
+CWATCH cmp_watch 0 100p
+
 * the comparator's output latch starts resolved (COMP = 0; its other side follows): left free, the
 * operating point of a symmetric latch lands on its metastable point (0.58 V at tt, by the bridge threshold)
 .ic v(comp)=0

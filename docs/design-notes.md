@@ -108,17 +108,32 @@ each block's list. Figures name the bench and corner that showed them.
   signoff/nova_hush_full.toml (make signoff-full), run outside CI, and CI lists dc_error as open with that
   run's figures. What would bring dc back: fewer devices a conversion (the drivers are 296 of the 510
   MOS: a driver of fewer devices whose make delay does not cost crowbar power in its output stage).
-- Open: in the whole sign-off run of commit c00010a three of the 18 ff_hot dc runs stopped with
-  "timestep too small" (step 2.5e-20 s, ngspice records no cause) at 6.10, 37.8 and 47.1 us, 12 to 18 ns
-  after a falling clock edge, in comparator decisions, where the first cut's stops fell; the output
-  latch fix held in every tt and ss_cold run and in all 24 cal runs. The mismatch draws differ from the
-  earlier run's (the device count changed), where 4 ff_hot dc runs went through. Not found yet. The
-  shortest case repeats alone in 40 s at the same instant (ff_hot, vin +0.6, sample 2: 6.10157 us, the
-  run's deck with `.save all`, 2026-12-20): the steps before it were about 1.5 ns; the comparator's clock
-  driver's slow node is falling (its make), the StrongARM has just begun evaluating, x1 / x2 rising
-  together from 0.01 to 0.62 V within 0.1 mV of each other and o1 / o2 from -0.015 to 0.15 V within
-  2.5 mV: a Newton failure at the start of an evaluation from a nearly balanced input, no node out of
-  its rails. Next: the residue at that decision, and the latch's Jacobian near balance.
+- Three of the 18 ff_hot dc runs of the whole sign-off of commit c00010a stopped with "timestep too
+  small" (step 2.5e-20 s, cause unrecorded) at 6.10, 37.8 and 47.1 us, 12 to 18 ns into comparator
+  decisions, where the first cut's stops fell. The shortest (ff_hot, vin +0.6, sample 2, 6.10157 us)
+  repeats alone in 40 s; at the stop only the comparator moves (x1 / x2 within 0.1 mV, o1 / o2 within
+  2.5 mV, steps of about 1.5 ns). Raising itl4 to 200 left it at the same instant; XSPICE resets trtol
+  to 1, so trtol trials change nothing. Cause, found on the comparator alone under the decks' options
+  (build/scratch-free trial decks, 2026-12-20; now benches/comp_steps.sp): the decks' charge tolerance
+  chgtol = 1e-13 C is about a hundred times the charge on the latch nodes (about 0.1 pF at 0.3 V), so
+  the truncation-error control never looks at the latch; gear then steps 1 to 1.5 ns (up to the 20 ns
+  maximum) through a regeneration whose time constant at the latch's balanced point is about 0.35 ns
+  (from the comparator held at its balanced operating point, ff_hot: the imbalance grows from round-off
+  to 0.3 V in about 10 ns with 10 ps steps), and a backward-difference step that long damps a growing
+  mode: the latch sits at its balanced point (o1 = o2 = 0.287 V at tt) for the whole evaluation or
+  leaves it the wrong way. On the comparator alone with the converter's options and 20 ns maximum step,
+  8 of 8 decisions at +-20, +-5, +-1, +-0.2 mV were wrong or undecided at tt and at ff_hot, 6 of 8 at
+  ss_cold (comp_steps, miss_bare); reltol 1e-4 resolved them down to 1 mV, chgtol 1e-15 down to 0.2 mV,
+  chgtol 1e-16 down to 10 uV. When such a held latch finally leaves its balance with a step several
+  time constants long, Newton does not converge and the step collapses: the stops. Every converter
+  figure so far was made with decisions under about 20 mV numerically unreliable; calibration decides on
+  differences of that order. Fix (benches/converter.inc): a watch element, an ideal E source copying
+  o1 - o2 of the converter's comparator onto a 100 pF capacitor of the deck's own, which loads no node
+  and no supply and puts the latch's differential voltage under the step control from about 1 mV; with
+  it the comparator alone decides right at every input and corner (miss_watch 0 of 8 at tt, ss_cold,
+  ff_hot), and the 6.10157 us case runs through with 28 % more time points (1892 against 1126 rows for
+  8 against 6.1 us). A global chgtol 1e-15 does the same at 2.3 times the run time (1e-14: 1.7 times;
+  1e-16: 3.1 times), 1 nF watch resolves 10 uV at 13 % more points than 100 pF. newtrunc did not help.
 - dc dropped four valid words and cal ran three conversions past what it reads. Fix: dc averages the
   first 16 valid words (29 conversions), cal runs 16 conversions (dc at tt 565 -> 433 s, cal 259 ->
   160 s of CPU, /usr/bin/time at a machine load of 2 to 3.5).
