@@ -4,14 +4,19 @@
 #   make layout  the drawn blocks' layouts from their Magic scripts (layout/): build/layout/lf_caps.gds,
 #                build/layout/ra.gds (ra.tcl also runs KLayout to add the rhigh layers Magic leaves out),
 #                build/layout/ra_trim.gds
+#   make extracted  the drawn residue amplifier and its trim branch extracted with their parallel fingers
+#                merged (build/extracted-own/ra.spice, ra_trim.spice): Magic's extraction of the flattened
+#                layout (scripts/extract_own.tcl, every wiring capacitance kept), then
+#                scripts/merge_fingers.py; the converter's sign-off simulates these (extracted = ...)
 #   make png     the layout pictures in docs/ (KLayout), committed with their generator scripts/layout_png.py
-#   make test    the whole sign-off: each drawn block's configuration (signoff/lf_caps.toml), then
-#                signoff run signoff/nova_hush.toml (its last line is the verdict: SIGNOFF PASS/OPEN/FAIL)
+#   make test    the whole sign-off: each drawn block's configuration (signoff/lf_caps.toml, ra.toml,
+#                ra_trim.toml), then signoff run signoff/nova_hush.toml on the drawn core (lf_caps, ra and
+#                ra_trim extracted; its last line is the verdict: SIGNOFF PASS/OPEN/FAIL)
 #   make signoff-full  the whole sign-off with the dc row's bench (signoff/nova_hush_full.toml), outside
 #                CI: about two hours on 8 cores
 #   make ctrl    the controller's self-checking bench alone
 
-.PHONY: all build layout png demo test signoff-full ctrl lock clean
+.PHONY: all build layout extracted png demo test signoff-full ctrl lock clean
 
 all: build
 
@@ -43,6 +48,18 @@ build/layout/ra_trim.gds: layout/ra_trim.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ra_trim.tcl < /dev/null > build/layout/ra_trim.log 2>&1
 	grep -q "written to $@" build/layout/ra_trim.log || { cat build/layout/ra_trim.log; rm -f $@; exit 1; }
 
+# The project's own extraction of ra and ra_trim, fingers merged (signoff/nova_hush.toml: extracted).
+extracted: build/extracted-own/ra.spice build/extracted-own/ra_trim.spice
+
+build/extracted-own/%.spice: build/layout/%.gds cells/%.spice scripts/flatten_gds.py scripts/extract_own.tcl scripts/merge_fingers.py
+	rm -rf build/extracted-own/$*
+	mkdir -p build/extracted-own/$*
+	klayout -zz -r scripts/flatten_gds.py -rd gds=$< -rd cell=$* -rd out=build/extracted-own/$*/flat.gds
+	EXT_GDS=build/extracted-own/$*/flat.gds EXT_CELL=$* EXT_OUT=build/extracted-own/$* \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) scripts/extract_own.tcl < /dev/null > build/extracted-own/$*/extract.log 2>&1
+	grep -q "^EXTRACTED" build/extracted-own/$*/extract.log || { cat build/extracted-own/$*/extract.log; exit 1; }
+	python3 scripts/merge_fingers.py build/extracted-own/$*/$*.magic.spice cells/$*.spice $@
+
 png: docs/lf_caps_layout.png docs/ra_layout.png docs/ra_trim_layout.png
 
 docs/lf_caps_layout.png: build/layout/lf_caps.gds scripts/layout_png.py
@@ -59,12 +76,12 @@ docs/ra_trim_layout.png: build/layout/ra_trim.gds scripts/layout_png.py
 
 BLOCKS = lf_caps ra ra_trim
 
-test: build layout
+test: build layout extracted
 	@for b in $(BLOCKS); do echo "==== signoff run signoff/$$b.toml"; signoff run signoff/$$b.toml || exit 1; done
 	@echo "==== signoff run signoff/nova_hush.toml"
 	signoff run signoff/nova_hush.toml
 
-signoff-full: build layout
+signoff-full: build layout extracted
 	signoff run signoff/nova_hush_full.toml
 
 ctrl:

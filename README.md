@@ -16,10 +16,11 @@ unit capacitor is sized by the model's mismatch part (Cu = 1.3 pF); the residue 
 for that load (its tail's gate held through every store, a trim of identical fingers, a weak-inversion
 pair that keeps the power row). The core is drawn in Magic: the loop-filter capacitors, the residue
 amplifier and its trim branch, each signed off on its own (DRC, LVS, extraction, one row); the
-converter's sign-off simulates the loop-filter capacitors extracted and the amplifier and its trim from
-their schematics (their extracted fingers cost too much simulation time for CI; a configuration of its
-own simulates the drawn core). Still to come: the behavioural model, the controller's flow and the
-datasheet; what is not met or not built is listed in `signoff/pending`.
+converter's sign-off simulates the drawn core extracted: the loop-filter capacitors as signoff extracts
+them, the amplifier and its trim on the project's own extraction with their parallel fingers merged
+(`make extracted`), which costs about what their schematics cost. Still to come: the behavioural
+model, the controller's flow and the datasheet; what is not met or not built is listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -40,7 +41,7 @@ Figures from CI's sign-off (`bash .ci/run` in a clean clone of commit d970391, 2
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| RA gain after trim (%) | -3 to 3 | -1.874 .. 1.318 (8) | -1.737 .. 0.3512 (8) | -1.32 .. 0.821 (8) | met at all 24 samples (21 within the plan's +-1.5 %), on the schematic of ra and ra_trim with lf_caps extracted; the drawn core extracted: -1.25 / +0.39 / -0.43 % at nominal devices, outside CI (pending ra_gain_trimmed_extracted) |
+| RA gain after trim (%) | -3 to 3 | -1.874 .. 1.318 (8) | -1.737 .. 0.3512 (8) | -1.32 .. 0.821 (8) | met at all 24 samples (21 within the plan's +-1.5 %), on the schematic of ra and ra_trim with lf_caps extracted (CI of d970391); from the next CI run on the drawn core extracted, which gave -1.255 / +0.402 / -0.428 % at nominal devices (pending ra_gain_trimmed_extracted) |
 | calibration time (conversions) | <= 20 | 13 | 13 | 13 | met |
 | trim found (code) | - | 13 .. 20 (8) | 20 .. 30 (8) | 13 .. 20 (8) | reported (pending ss_trim_centre) |
 | DC error, mean of 16 words (LSB) | -0.5 to 0.5 | -0.0425 .. 0.025 (18) | -0.0875 .. 0.025 (18) | -0.0425 .. -0.025 (15) | not run in CI (time): the whole sign-off's 51 runs met; 3 ff_hot runs void (pending nova_hush:spec:dc_error, converter_tstep) |
@@ -145,10 +146,25 @@ The drawn core (each `signoff run signoff/BLOCK.toml`, 2026-12-20; pictures from
 | ra (`docs/ra_layout.png`) | 54.00 x 78.73 | 4,252 | input offset sigma 0.432 / 0.455 / 0.408 mV (tt / ss_cold / ff_hot; limit 0.5 mV), 30 samples a corner; INP / INN wiring 57.8 / 57.9 fF, OUTP / OUTN 171.9 / 172.3 fF | SIGNOFF PASS |
 | ra_trim (`docs/ra_trim_layout.png`) | 112.82 x 39.50 | 4,456 | tail current at codes 0 and 31 against code 16 within 1 % of the finger count: 0.158 to 1.012 %, 1 of 90 values over, at ss_cold (pending `ra_trim:spec:trim_ratio`) | SIGNOFF OPEN |
 
-The converter with the drawn core extracted (`signoff sim signoff/nova_hush_core.toml cal --samples 0`,
-outside CI, nominal devices): ra_gain_trimmed -1.25 % (trim 12) at tt, +0.39 % (26) at ss_cold, -0.43 %
-(12) at ff_hot, 13 conversions each: within the row; the 24 mismatch samples on the drawn core are not
-run (pending `ra_gain_trimmed_extracted`).
+The converter with the drawn core extracted: CI's sign-off now simulates ra and ra_trim on the project's
+own extraction (`make extracted`: Magic's extraction of the flattened layout with every wiring
+capacitance, scripts/extract_own.tcl, then scripts/merge_fingers.py merges the parallel fingers into one
+device of one finger with m = their count, and drops the shorted dummies): ra 4 MOS and ra_trim 35,
+against Magic's 134 and 144 (schematics 4 and 38), with the same 505.3 / 892.7 fF of wiring.
+`signoff sim -j 2 signoff/nova_hush.toml cal --corner C --samples 0` (nominal devices, 2026-12-20, cells
+and layouts of commit 9fdc64d, two runs at once on the shared machine):
+
+| corner | trim | gain_err_pct | cal_conversions | wall time (s) | finger by finger (trim, %) | schematics of ra, ra_trim |
+|---|---|---|---|---|---|---|
+| tt | 12 | -1.255 | 13 | 243 | 12, -1.253 (387 s) | 16, -0.831 (252 s) |
+| ss_cold | 26 | +0.402 | 13 | 265 | 26, +0.39 | - |
+| ff_hot | 12 | -0.428 | 13 | 282 | 12, -0.43 | - |
+
+Merged, the core costs what the schematics cost and gives the finger-by-finger results (the
+finger-by-finger figures at ss_cold and ff_hot are those of the earlier drawn-core configuration, the
+same netlists). The untrimmed bench at tt on the drawn core: +3.559 % at code 16 (nominal devices,
+358 s). The 24 mismatch samples on the drawn core run in CI's sign-off and have not been run yet
+(pending `ra_gain_trimmed_extracted`).
 
 The converter's robustness run (`signoff sim signoff/blocks.toml sine --corner C --at nwords=128`, 142
 conversions of a 4 kHz -2 dBFS sine after calibration, nominal devices, 2026-12-20, cells of commit
@@ -210,6 +226,6 @@ installs the Python packages, runs `make test` and prints the pending list.
 | rtl/ctrl.sv, rtl/ctrl_cosim.sv | the controller and its co-simulation wrapper |
 | benches/ | the sign-off benches (cal, untrimmed, dc, power, compos), the drawn blocks' benches (lf_ratio, ra_os, trim_ratio) and the block benches (ra_store, ra_repeat, ra_start, ra_drift, ra_cp, cdac_settle, comp_char, drv_timing, sine) |
 | tests/ctrl_tb.sv | the controller's self-checking Verilator bench (scripts/ctrl_bench.sh) |
-| scripts/ | build, demo, controller bench and controller power (Yosys + OpenSTA), the transient profile, the layout picture |
-| signoff/ | nova_hush.toml (the sign-off: benches, cells), the locked nova_hush.limits.toml, pending; lf_caps.toml, ra.toml, ra_trim.toml (each drawn block: DRC, LVS, extraction, its one row); nova_hush_core.toml (the converter with the drawn core extracted, outside CI); blocks.toml (block benches for designing) and crossings.toml (the crossed corners), neither the sign-off |
+| scripts/ | extract_own.tcl, flatten_gds.py and merge_fingers.py (the own extraction of ra and ra_trim, fingers merged: `make extracted` writes build/extracted-own/), build, demo, controller bench and controller power (Yosys + OpenSTA), the transient profile, the layout picture |
+| signoff/ | nova_hush.toml (the sign-off: benches, cells), the locked nova_hush.limits.toml, pending; lf_caps.toml, ra.toml, ra_trim.toml (each drawn block: DRC, LVS, extraction, its one row); blocks.toml (block benches for designing) and crossings.toml (the crossed corners), neither the sign-off |
 | docs/ | interfaces.md, review.md (R1..R13, F1..F7), design-notes.md, design_review.rst (second review of the plan; the crossed corners), the layout pictures lf_caps_layout.png, ra_layout.png, ra_trim_layout.png |

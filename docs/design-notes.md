@@ -315,6 +315,30 @@ each block's list. Figures name the bench and corner that showed them.
   about 140 against 38), and a converter run evaluates every device at every time point: a cal run with
   the drawn ra took about 30 % longer than with its schematic, and with ra and ra_trim both drawn about
   45 % (about 385 against 260 s with three runs sharing the machine; signoff sim signoff/nova_hush_core.toml
-  cal --samples 0, 2026-12-20). CI's converter benches keep the schematics
-  of ra and ra_trim (signoff/nova_hush.toml); signoff/nova_hush_core.toml simulates the drawn core, run
-  outside CI (pending ra_gain_trimmed_extracted).
+  cal --samples 0, 2026-12-20). CI's converter benches kept the schematics of ra and ra_trim, and
+  signoff/nova_hush_core.toml simulated the drawn core outside CI. Fix (the notes below): the project's
+  own extraction with the parallel fingers merged (make extracted), which CI's sign-off now simulates
+  (ra 4 MOS, ra_trim 35): a cal run at tt in 243 s against 252 s with the schematics and 387 s finger by
+  finger, with the finger-by-finger results (2026-12-20, two runs at once, load not equal);
+  nova_hush_core.toml is removed.
+- Own extraction, first try (scripts/extract_own.tcl reading build/layout/ra.gds as drawn): no rhigh at
+  all in the netlist (16 resistors missing) and 473.7 fF of wiring against signoff's 505.3 fF. Cause:
+  Magic builds a device type from the layers of one cell, and ra's nSD and EXTBlock marks are added in
+  the top cell over the rhigh device cells (layout/ra.tcl). Fix: the GDS is flattened by KLayout first
+  (scripts/flatten_gds.py), as signoff does; then 152 devices and 505.3 fF, equal to signoff's.
+- Fingers merged into one device of ng fingers (w = the sum, the schematic's form) moved the calibration:
+  trim 9 and -1.79 % at tt, 22 and -0.61 % at ss_cold, against 12 / -1.25 % and 26 / +0.39 % with Magic's
+  netlists finger by finger (cal, nominal devices, 2026-12-20; the operating point and the DC gain agreed
+  to 8 digits). Cause: the kit's models scale the outer fringe capacitance as cfrw / ng a finger
+  (sg13g2_moslv_parm.lib: 2e-16 / ng NMOS, 1e-16 / ng PMOS, F per um of finger; PSP multiplies by the
+  fingers), so a device of ng fingers carries one finger's fringe and a finger extracted alone carries its
+  own: on ra's pair 59 fF more gate-drain and gate-source a side, finger by finger; the RA's input
+  capacitance at 1 MHz read 0.80 pF finger by finger and 0.13 pF merged with ng (AC check: tail 94 uA
+  ideal, inputs at 0.3 V, 8.8 pF loads, tt). Fix: one device of one finger with m = the fingers (junction
+  areas and perimeters the fingers' mean; the wrapper multiplies the device by m and draws its mismatch
+  once for the area m w l): equal to the finger-by-finger netlist to 8 digits in the same AC check and in
+  ra_trim's tail current and its AC at code 20 (VB 0.6 V, TAIL 0.71 V), and in the converter (cal at tt:
+  -1.255 %, trim 12). Open: the schematics' ng devices carry the one-finger fringe too (the same AC check
+  on cells/ra.spice: 0.95 pF with ng=60, 1.62 pF with the fingers as m=60), so part of the gap between the
+  schematic's and the drawn core's trims at tt (16 against 12) is this modelling choice of the kit, not
+  the layout; which of the two forms is nearer silicon is not known here.
