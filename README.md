@@ -152,7 +152,8 @@ capacitance, scripts/extract_own.tcl, then scripts/merge_fingers.py merges the p
 device of one finger with m = their count, and drops the shorted dummies): ra 4 MOS and ra_trim 35,
 against Magic's 134 and 144 (schematics 4 and 38), with the same 505.3 / 892.7 fF of wiring.
 `signoff sim -j 2 signoff/nova_hush.toml cal --corner C --samples 0` (nominal devices, 2026-12-20, cells
-and layouts of commit 9fdc64d, two runs at once on the shared machine):
+and layouts of commit 9fdc64d, two runs at once on the shared machine; tt and ff_hot rerun on commit
+0d99fc1, whose netlists are written in a fixed order, gave the same figures in 266 and 259 s):
 
 | corner | trim | gain_err_pct | cal_conversions | wall time (s) | finger by finger (trim, %) | schematics of ra, ra_trim |
 |---|---|---|---|---|---|---|
