@@ -134,6 +134,13 @@ each block's list. Figures name the bench and corner that showed them.
   ff_hot), and the 6.10157 us case runs through with 28 % more time points (1892 against 1126 rows for
   8 against 6.1 us). A global chgtol 1e-15 does the same at 2.3 times the run time (1e-14: 1.7 times;
   1e-16: 3.1 times), 1 nF watch resolves 10 uV at 13 % more points than 100 pF. newtrunc did not help.
+  Confirmed on the converter: the other two stopped cases (ff_hot, vin -0.6 sample 6 and +0.6 sample 1)
+  run through with the watch, and so do all 18 ff_hot dc runs (signoff sim -j 3 signoff/nova_hush_full.toml
+  dc --corner ff_hot, commit 7b1de04: -0.0875 .. -0.025 LSB, 14 to 20 minutes a run with seven to eight
+  runs on the machine). The robustness sine (128 words, nominal devices) with the watch reads as before
+  at tt (h2 / h3 -72.2 / -75.5 dBc, 76.0 dB, trim 16), -59.5 / -64.3 dBc and 63.9 dB at ss_cold (trim
+  26), -70.5 / -72.4 dBc and 76.1 dB at ff_hot (trim 17): the comparator was not what raised the noise
+  at ss_cold.
 - dc dropped four valid words and cal ran three conversions past what it reads. Fix: dc averages the
   first 16 valid words (29 conversions), cal runs 16 conversions (dc at tt 565 -> 433 s, cal 259 ->
   160 s of CPU, /usr/bin/time at a machine load of 2 to 3.5).
