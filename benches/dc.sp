@@ -34,6 +34,7 @@ VTR0 trim0 0 0
 
 .options method=gear abstol=1e-10 chgtol=1e-13 cshunt=1e-16
 .save v(vtp) v(vtn) v(rstn) v(c_sto1) v(dvalid) v(caldone) v(calfail) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
++ v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n) v(xdut.c3p) v(xdut.c3n)
 .tran 20n {t_stop}
 .control
 run
@@ -41,5 +42,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(vtp) v(vtn) v(rstn) v(c_sto1) v(dvalid) v(caldone) v(calfail) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
++ v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n) v(xdut.c3p) v(xdut.c3n)
 .endc
 .end

@@ -113,24 +113,63 @@ def stores(cols, vdd):
     return out
 
 
-def fitted_loop_gain(cols, st):
-    """The loop gain g = G/G0 that normal conversions' residues see, from node voltages.
-
-    st: the (start, end) store windows of consecutive normal conversions. u[n] is the top-plate
-    difference 10 ns before the end of conversion n's store (what the residue amplifier sees); v1 the
-    difference after the next conversion's share, 10 ns before its first decision (P1 fall). With a DC
-    input v1[n+1] = -k vin + g (2 u[n] - u[n-1]) + c, so the slope of v1 on x = 2 u[n] - u[n-1] is g: the
-    straight line through residues spread over +-s, not the chord at s. Returns (g, points)."""
+def _residues(cols, st):
+    """u[n] (top-plate difference 10 ns before the end of conversion n's store) and v1[n + 1] (the
+    difference after the next conversion's share, 10 ns before its first decision at P1 fall)."""
     t = cols["time"]
     top = cols["vtp"] - cols["vtn"]
     u = at(t, top, [e - 10e-9 for _, e in st])
     ends = np.array([e for _, e in st])           # a store ends where the next conversion starts
     n = np.arange(1, len(st) - 1)
     v1 = at(t, top, ends[n] + 1.5 * T_CLK - 10e-9)
+    return u, v1, n
+
+
+def fitted_loop_gain(cols, st):
+    """One slope g for the loop gain that normal conversions' residues see, from node voltages.
+
+    st: the (start, end) store windows of consecutive normal conversions. With a DC input
+    v1[n+1] = -k vin + g (2 u[n] - u[n-1]) + c, so the slope of v1 on x = 2 u[n] - u[n-1] is g: the
+    straight line through residues spread over +-s, not the chord at s. It assumes that Cr1 (u[n])
+    and Cr_k (u[n-1]) carry one gain; when they do not, g lies anywhere between (2 g1 + g2)/3 and
+    2 g1 - g2 depending on how u[n] and u[n-1] go together (fitted_loop_coeffs). Returns (g, points)."""
+    u, v1, n = _residues(cols, st)
     x = 2 * u[n] - u[n - 1]
     if np.ptp(x) < 1e-3:
         raise BenchError("the residues do not spread: the slope cannot be read")
     return float(np.polyfit(x, v1, 1)[0]), len(n)
+
+
+def fitted_store_gains(cols, st):
+    """The loop's two coefficients apart, from the loop-filter plates (xdut.c1p .. xdut.c3n).
+
+    st: the (start, end) store windows of consecutive normal conversions. Each store puts G_k u[n]
+    on its capacitors: G1 (Cr1) and Gk (Cr2 or Cr3, whichever moved in that store) are the straight
+    lines through (u[n], stored difference 10 ns before the store ends), over the residues as they
+    come. The next share is linear (switches and capacitors): v1[n+1] = c + k1 V1[n] + k2 Vk[n-1],
+    with k1 = 2 C_LF/C_S = 2/G0 and k2 = -C_LF/C_S (crossed). So g1 = k1 G1/2, g2 = -k2 Gk and the
+    NTF is 1 - 2 g1 z^-1 + g2 z^-2: its value at DC, 1 - (2 g1 - g2), is the unshaped leak of
+    quantization noise into the band, and g_dc = 2 g1 - g2 is the loop's gain at DC. The
+    calibration's probe (Cr1 and Cr2 shared straight) reads (2 g1 + g2)/3 at +-s instead.
+    Returns a dict: g1, g2, g_dc, G1, Gk, G0 (= 2/k1), k2_over_k1, points."""
+    t = cols["time"]
+    u, v1, n = _residues(cols, st)
+    v = {k: cols[f"xdut.c{k}p"] - cols[f"xdut.c{k}n"] for k in (1, 2, 3)}
+    end = [e - 10e-9 for _, e in st]
+    before = [s - 5e-9 for s, _ in st]
+    held = {k: at(t, v[k], end) for k in v}
+    moved = {k: np.abs(held[k] - at(t, v[k], before)) for k in (2, 3)}
+    vk = np.where(moved[2] > moved[3], held[2], held[3])
+    if np.ptp(u) < 1e-3:
+        raise BenchError("the residues do not spread: the stored gains cannot be read")
+    gain1 = float(np.polyfit(u, held[1], 1)[0])
+    gaink = float(np.polyfit(u, vk, 1)[0])
+    a = np.column_stack([np.ones(n.size), held[1][n], vk[n - 1]])
+    coef = np.linalg.lstsq(a, v1, rcond=None)[0]
+    k1, k2 = float(coef[1]), float(coef[2])
+    g1, g2 = k1 * gain1 / 2.0, -k2 * gaink
+    return dict(g1=g1, g2=g2, g_dc=2.0 * g1 - g2, G1=gain1, Gk=gaink, G0=2.0 / k1,
+                k2_over_k1=k2 / k1, points=len(n))
 
 
 def emit(name, value):
