@@ -76,31 +76,48 @@ set ta3 = "$&ta3"
 set tu1 = "$&tu1"
 set tu2 = "$&tu2"
 set tu3 = "$&tu3"
-foreach amp s q
-  if $amp eq 'q'
-    alterparam u = 5.675m
-    reset
-  end
-  save c1p c1n c2p c2n vtp vtn
-  tran 0.5n 8.0e-6 0 2n
-  let dc1 = v(c1p) - v(c1n)
-  let dc2 = v(c2p) - v(c2n)
-  let dtp = v(vtp) - v(vtn)
-  meas tran a1 find dc1 at=$ta1
-  meas tran a2 find dc1 at=$ta2
-  meas tran a3 find dc1 at=$ta3
-  meas tran b1 find dc2 at=$ta1
-  meas tran b2 find dc2 at=$ta2
-  meas tran b3 find dc2 at=$ta3
-  meas tran u1 find dtp at=$tu1
-  meas tran u2 find dtp at=$tu2
-  meas tran u3 find dtp at=$tu3
-  let du = u2 - (u1 + u3)/2
-  let g1 = (a2 - (a1 + a3)/2) / du
-  let g2 = (b2 - (b1 + b3)/2) / du
-  set g1_$amp = "$&g1"
-  set g2_$amp = "$&g2"
-end
+* ---- +-s
+save c1p c1n c2p c2n vtp vtn
+tran 0.5n 8.0e-6 0 2n
+let dc1 = v(c1p) - v(c1n)
+let dc2 = v(c2p) - v(c2n)
+let dtp = v(vtp) - v(vtn)
+meas tran a1 find dc1 at=$ta1
+meas tran a2 find dc1 at=$ta2
+meas tran a3 find dc1 at=$ta3
+meas tran b1 find dc2 at=$ta1
+meas tran b2 find dc2 at=$ta2
+meas tran b3 find dc2 at=$ta3
+meas tran u1 find dtp at=$tu1
+meas tran u2 find dtp at=$tu2
+meas tran u3 find dtp at=$tu3
+let du = u2 - (u1 + u3)/2
+let g1 = (a2 - (a1 + a3)/2) / du
+let g2 = (b2 - (b1 + b3)/2) / du
+set g1_s = "$&g1"
+set g2_s = "$&g2"
+* ---- +-s/4
+alterparam u = 5.675m
+reset
+save c1p c1n c2p c2n vtp vtn
+tran 0.5n 8.0e-6 0 2n
+let dc1 = v(c1p) - v(c1n)
+let dc2 = v(c2p) - v(c2n)
+let dtp = v(vtp) - v(vtn)
+meas tran a1 find dc1 at=$ta1
+meas tran a2 find dc1 at=$ta2
+meas tran a3 find dc1 at=$ta3
+meas tran b1 find dc2 at=$ta1
+meas tran b2 find dc2 at=$ta2
+meas tran b3 find dc2 at=$ta3
+meas tran u1 find dtp at=$tu1
+meas tran u2 find dtp at=$tu2
+meas tran u3 find dtp at=$tu3
+let du = u2 - (u1 + u3)/2
+let g1 = (a2 - (a1 + a3)/2) / du
+let g2 = (b2 - (b1 + b3)/2) / du
+set g1_q = "$&g1"
+set g2_q = "$&g2"
 echo "g1_s = $g1_s"
 echo "g2_s = $g2_s"
 echo "g1_q = $g1_q"

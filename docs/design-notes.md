@@ -214,6 +214,42 @@ each block's list. Figures name the bench and corner that showed them.
   codes higher, where the RA draws ~6 % more than the power row (run at TRIM_IN = 16) sees. The gain
   also follows the tail more closely, so the tail's mismatch shows more in the untrimmed gain: 8
   samples at tt read -6.5 .. +3.6 % (sigma 3.8 %; -3 .. +3 % before).
+- Calibration and normal conversions saw different loop gains at ss_cold (pending cal_aim): the dc
+  bench's fit read +0.3 .. +8.3 % there against a calibrated chord of -1.7 .. +0.4 %, and the
+  robustness sine's in-band noise sat 13.5 dB above tt's. Measured first (dc, ss_cold, vin 0.03,
+  nominal devices; `signoff sim -j 1 signoff/nova_hush_full.toml dc --corner ss_cold --samples 0 --at
+  vin=0.03` and a hand copy of its deck saving the CDAC bottoms, the loop-filter plates and the RA
+  outputs, 2026-12-20, cells of commit 9fdc64d). Excluded: (a) the NMOS VCM switch: every bottom
+  plate sits within 0.03 mV of its level through each store and within 0.09 mV of VCM 10 ns before
+  the first decision, so it does not enter the gain (at vin 0.03; a 0.6 V input step leaves
+  proportionally more at the first decision, not a gain term); (c) charge injection and offsets: the
+  stored lines cross zero within 0.05 to 0.25 mV of input; no residue exceeded s (largest 20.7 mV
+  against 22.2); the RA's enable kicks the floating top plates about +12 mV in common mode and
+  +-1.3 mV differentially (sign set by the DAC code), gone within about 50 ns and back to within
+  0.2 mV of the pre-store value. Cause, read from the plates: Cr2 and Cr3 took less gain than Cr1
+  from the same store (converter, the calibration's +-s stores at trim 25: G2 / G1 = 10.644 / 10.914 =
+  0.975; normal conversions, straight lines over their residues: Gk / G1 = 0.985). Calibration shares
+  Cr1 and Cr2 straight and sets (2 G1 + G2)/3 at +-s, but a normal conversion shares Cr_k crossed, so
+  its loop gain at DC is 2 G1 - G2, which 4/3 (G1 - G2) puts above the calibrated gain. The store
+  switches had unequal W/C: Cr1 (4 Cu) 8u, Cr2 and Cr3 (2 Cu) 2u, so Cr2's path has twice Cr1's time
+  constant, and at ss_cold the NMOS at the RA's high output (about 0.5 V, VGS 0.58 V) is near
+  threshold, so the lag grows with the swing: a compression of Cr2's store of its own (store bench,
+  ss_cold code 25: G2 / G1 0.976 at +-s, 0.995 at +-s/4; tt 1.001 / 1.001, ff_hot 1.003 / 1.003).
+  Fix: Cr2 and Cr3 store switches 4u (W/C equal to Cr1's): G2 / G1 0.997 / 1.000 at ss_cold and
+  within 0.05 % at tt and ff_hot (hand store bench); in the converter (same dc run at ss_cold) Gk / G1
+  0.985 -> 0.998 and the loop's gain at DC +1.91 % -> +0.27 % (tt before: +0.42 %), the
+  calibration's +-s stores G2 / G1 0.975 -> 0.997; trim 25 in both. Hold droop of a stored Cr2 at
+  ff_hot rose from 0.0007 to 0.0021 LSB (ra_store, limit 0.01); the earlier note's 0.012 LSB at 4u
+  was read with an earlier RA and output common mode (not re-run).
+- The dc bench's single-slope fit (fit_gain_err_pct) assumed one gain for both loop-filter terms;
+  with G1 and Gk apart it lies between (2 g1 + g2)/3 and 2 g1 - g2 as the residues of a run happen to
+  go together: at ss_cold it read +0.37 % while the loop's gain at DC was +1.91 %, and its spread over
+  the whole sign-off's inputs and samples (+0.3 .. +8.3 %) is most likely that (not re-run with
+  mismatch). Fix: the dc deck saves the loop-filter plates and dc_post.py reads Cr1's and Cr_k's
+  stored gains over the residues, G0 from the next share (linear), the two coefficients and the gain
+  at DC (loop_dc_err_pct). Tried first: a three-parameter fit of v1 straight on u[n] and u[n-1]; it
+  moved by about 1 % with the points taken (+3.78 % on the bench's 14, +2.5 % on 16), since the RA's
+  compression folds into the two terms unevenly.
 
 ## Controller
 
