@@ -158,6 +158,16 @@ at tt also ran through: -76.2 / -82.1 dBc, 75.5 dB, trim 16. 128 words put the h
 by as much as the in-band noise is: at ss_cold the noise is 13.5 dB above tt's (pending `robust_sine`,
 `cal_aim`).
 
+Loop gain at DC against the calibration's aim (pending `cal_aim`; design notes). Calibration shares Cr1
+and Cr2 straight and sets (2 g1 + g2)/3 at +-s; normal conversions share Cr_k crossed and see 2 g1 - g2 at
+DC. At ss_cold Cr2/Cr3's 2u store switches (half Cr1's W/C) took 2.4 % less gain than Cr1 at +-s
+(`signoff sim signoff/blocks.toml store_balance --corner ss_cold --at code=25`); with 4u (commit e301661)
+G2/G1 is 0.997 at +-s and 1.000 at +-s/4 (within 0.05 % at tt and ff_hot). On the same dc run at
+ss_cold (vin 0.03, nominal devices) the loop's gain at DC went from +1.91 % to +0.27 % (at tt from
++0.42 % to +1.39 %, the calibration there ending one code higher, 16 -> 17) and the robustness sine at ss_cold from 62.5 to 82.9 dB in-band SNDR estimate (h2 / h3 -76.4 /
+-70.4 dBc, trim 25); cal at nominal devices +0.83 % (trim 26) at ss_cold and +0.38 % (17) at tt, power
+24.16 uW at tt (`docs/cal_aim.png`; the whole sign-off is not re-run on this commit).
+
 ## Use
 
 Operating conditions: VDD 1.08 to 1.32 V, 0 to 70 C; VREFP = 1.0 V, VREFN = VSS, VCM = 0.5 V, VCMT =

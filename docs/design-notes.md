@@ -237,8 +237,11 @@ each block's list. Figures name the bench and corner that showed them.
   ss_cold code 25: G2 / G1 0.976 at +-s, 0.995 at +-s/4; tt 1.001 / 1.001, ff_hot 1.003 / 1.003).
   Fix: Cr2 and Cr3 store switches 4u (W/C equal to Cr1's): G2 / G1 0.997 / 1.000 at ss_cold and
   within 0.05 % at tt and ff_hot (hand store bench); in the converter (same dc run at ss_cold) Gk / G1
-  0.985 -> 0.998 and the loop's gain at DC +1.91 % -> +0.27 % (tt before: +0.42 %), the
-  calibration's +-s stores G2 / G1 0.975 -> 0.997; trim 25 in both. Hold droop of a stored Cr2 at
+  0.985 -> 0.998 and the loop's gain at DC +1.91 % -> +0.27 %, the calibration's +-s stores
+  G2 / G1 0.975 -> 0.997; trim 25 in both. At tt (G2 / G1 1.001 before) the dc run's calibration now
+  ends one code higher (16 -> 17; the cal bench's chord -0.83 -> +0.38 %) and the gain at DC reads
+  +1.39 % (+0.42 % before): what is left is the compression part, the chord at s against the line
+  over the residues (about 0.4 c, ~1 %), plus where the 1.2 % trim step falls. Hold droop of a stored Cr2 at
   ff_hot rose from 0.0007 to 0.0021 LSB (ra_store, limit 0.01); the earlier note's 0.012 LSB at 4u
   was read with an earlier RA and output common mode (not re-run).
 - The dc bench's single-slope fit (fit_gain_err_pct) assumed one gain for both loop-filter terms;
