@@ -223,7 +223,8 @@ each block's list. Figures name the bench and corner that showed them.
   plate sits within 0.03 mV of its level through each store and within 0.09 mV of VCM 10 ns before
   the first decision, so it does not enter the gain (at vin 0.03; a 0.6 V input step leaves
   proportionally more at the first decision, not a gain term); (c) charge injection and offsets: the
-  stored lines cross zero within 0.05 to 0.25 mV of input; no residue exceeded s (largest 20.7 mV
+  straight lines of stored difference against residue cross zero within 0.05 to 0.15 mV at the plates
+  (about 0.01 mV at the input); no residue exceeded s (largest 20.7 mV
   against 22.2); the RA's enable kicks the floating top plates about +12 mV in common mode and
   +-1.3 mV differentially (sign set by the DAC code), gone within about 50 ns and back to within
   0.2 mV of the pre-store value. Cause, read from the plates: Cr2 and Cr3 took less gain than Cr1
