@@ -175,6 +175,22 @@ at tt also ran through: -76.2 / -82.1 dBc, 75.5 dB, trim 16. 128 words put the h
 by as much as the in-band noise is: at ss_cold the noise is 13.5 dB above tt's (pending `robust_sine`,
 `cal_aim`).
 
+The comparator's decisions under the converter decks' step control (design review F4; design notes).
+The decks' charge tolerance (chgtol 1e-13, set for the picofarad arrays) is about a hundred times the
+charge on the comparator's latch nodes, so the truncation-error control never looked at the latch: gear
+took steps of 1 to 1.5 ns through a regeneration whose time constant at the balanced point is about
+0.35 ns and held the latch there. On the comparator alone under the decks' options (`signoff sim
+signoff/blocks.toml comp_steps --corner C`, nominal devices, commit 7b1de04), of 8 decisions at +-20, +-5,
++-1 and +-0.2 mV, 8 / 6 / 8 were wrong or undecided at tt / ss_cold / ff_hot without the watch and 0 / 0
+/ 0 with it. The watch (benches/converter.inc) copies o1 - o2 through an ideal E source onto a 100 pF
+capacitor of the deck's own: it loads no node and no supply, and costs about 28 % more time points. It
+closes the stops the whole sign-off had at ff_hot: the three stopped cases run through, and all 18
+ff_hot dc runs went through (`signoff sim -j 3 signoff/nova_hush_full.toml dc --corner ff_hot`, commit
+7b1de04, schematics of ra and ra_trim: -0.0875 .. -0.025 LSB). The robustness sine with the watch (128
+words, nominal devices, commit 7b1de04, before the store-switch change below): h2 / h3 -72.2 / -75.5 dBc
+and 76.0 dB at tt (trim 16, as without the watch), -59.5 / -64.3 dBc and 63.9 dB at ss_cold (trim 26),
+-70.5 / -72.4 dBc and 76.1 dB at ff_hot (trim 17).
+
 Loop gain at DC against the calibration's aim (pending `cal_aim`; design notes). Calibration shares Cr1
 and Cr2 straight and sets (2 g1 + g2)/3 at +-s; normal conversions share Cr_k crossed and see 2 g1 - g2 at
 DC. At ss_cold Cr2/Cr3's 2u store switches (half Cr1's W/C) took 2.4 % less gain than Cr1 at +-s
