@@ -165,7 +165,8 @@ DC. At ss_cold Cr2/Cr3's 2u store switches (half Cr1's W/C) took 2.4 % less gain
 G2/G1 is 0.997 at +-s and 1.000 at +-s/4 (within 0.05 % at tt and ff_hot). On the same dc run at
 ss_cold (vin 0.03, nominal devices) the loop's gain at DC went from +1.91 % to +0.27 % (at tt from
 +0.42 % to +1.39 %, the calibration there ending one code higher, 16 -> 17) and the robustness sine at ss_cold from 62.5 to 82.9 dB in-band SNDR estimate (h2 / h3 -76.4 /
--70.4 dBc, trim 25); cal at nominal devices +0.83 % (trim 26) at ss_cold, +0.38 % (17) at tt and -0.46 % (17) at ff_hot, power
+-70.4 dBc, trim 25), but at tt from 76.0 to 69.6 dB (h2 / h3 -66.4 / -75.3 dBc, trim 17: one code
+higher, most likely the cause); cal at nominal devices +0.83 % (trim 26) at ss_cold, +0.38 % (17) at tt and -0.46 % (17) at ff_hot, power
 24.16 uW at tt (`docs/cal_aim.png`; the whole sign-off is not re-run on this commit).
 
 ## Use

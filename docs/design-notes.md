@@ -242,7 +242,12 @@ each block's list. Figures name the bench and corner that showed them.
   G2 / G1 0.975 -> 0.997; trim 25 in both. At tt (G2 / G1 1.001 before) the dc run's calibration now
   ends one code higher (16 -> 17; the cal bench's chord -0.83 -> +0.38 %) and the gain at DC reads
   +1.39 % (+0.42 % before): what is left is the compression part, the chord at s against the line
-  over the residues (about 0.4 c, ~1 %), plus where the 1.2 % trim step falls. Hold droop of a stored Cr2 at
+  over the residues (about 0.4 c, ~1 %), plus where the 1.2 % trim step falls.
+  Robustness sine (128 words, nominal devices): ss_cold 62.5 -> 82.9 dB in-band SNDR estimate (trim
+  25 both), but tt 76.0 -> 69.6 dB (trim 16 -> 17; h2 -72.2 -> -66.4 dBc): the fix did not cure the
+  aim, it moved the worst corner. Open: the search aims at the chord at s, about 0.4 c (1.0 to 1.4 %,
+  near one trim step at the calibrated codes) below the line the residues see; an aim one code lower,
+  or a test step near s/2, is the next thing to try (not tried here). Hold droop of a stored Cr2 at
   ff_hot rose from 0.0007 to 0.0021 LSB (ra_store, limit 0.01); the earlier note's 0.012 LSB at 4u
   was read with an earlier RA and output common mode (not re-run).
 - The dc bench's single-slope fit (fit_gain_err_pct) assumed one gain for both loop-filter terms;
