@@ -12,8 +12,8 @@
 #   make test    the whole sign-off: each drawn block's configuration (signoff/lf_caps.toml, ra.toml,
 #                ra_trim.toml), then signoff run signoff/nova_hush.toml on the drawn core (lf_caps, ra and
 #                ra_trim extracted; its last line is the verdict: SIGNOFF PASS/OPEN/FAIL)
-#   make signoff-full  the whole sign-off with the dc row's bench (signoff/nova_hush_full.toml), outside
-#                CI: about two hours on 8 cores
+#   make signoff-full  the whole sign-off with the dc and untrimmed benches (signoff/nova_hush_full.toml),
+#                outside CI: about two hours or more on 8 cores
 #   make ctrl    the controller's self-checking bench alone
 
 .PHONY: all build layout extracted png demo test signoff-full ctrl lock clean

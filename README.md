@@ -37,36 +37,37 @@ design documents); the review findings R1..R13 and where each is covered: `docs/
 ## Results
 
 <!-- results -->
-Figures from CI's sign-off (`bash .ci/run` in a clean clone of commit d970391, 2026-12-20, 2574 s on 8 cores) and, for the DC error, the whole sign-off run of commit c00010a (same cells); each cell is the least .. greatest value over the row's samples and inputs at that corner (one value where the row runs once). The DC error, the trims and the dc bench's loop gain are read from the runs' post.log files.
+Figures from CI's sign-off in a clean clone of commit 613b58a (2026-12-21, 4028 s on 8 cores, drawn core extracted); each cell is the least .. greatest value over the row's samples and inputs at that corner (one value where the row runs once).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| RA gain after trim (%) | -3 to 3 | -1.874 .. 1.318 (8) | -1.737 .. 0.3512 (8) | -1.32 .. 0.821 (8) | met at all 24 samples (21 within the plan's +-1.5 %), on the schematic of ra and ra_trim with lf_caps extracted (CI of d970391); from the next CI run on the drawn core extracted, which gave -1.255 / +0.402 / -0.428 % at nominal devices (pending ra_gain_trimmed_extracted) |
+| RA gain after trim (%) | -3 to 3 | -0.7493 .. 0.9912 (8) | -1.995 .. 0.6341 (8) | -0.9276 .. 1.387 (8) | met at all 24 samples (23 within the plan's +-1.5 %), on the drawn core extracted |
 | calibration time (conversions) | <= 20 | 13 | 13 | 13 | met |
-| trim found (code) | - | 13 .. 20 (8) | 20 .. 30 (8) | 13 .. 20 (8) | reported (pending ss_trim_centre) |
-| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | -0.0425 .. 0.025 (18) | -0.0875 .. 0.025 (18) | -0.0425 .. -0.025 (15) | not run in CI (time): the whole sign-off's 51 runs met; 3 ff_hot runs void (pending nova_hush:spec:dc_error, converter_tstep) |
-| loop gain the residues see, dc bench of the whole sign-off (%) | - | -1.174 .. 2.56 (18) | 0.2858 .. 8.305 (18) | 1.431 .. 3.814 (15) | reported beside the row (design review F3; pending cal_aim) |
+| trim found (code) | - | 10 .. 18 (8) | 20 .. 29 (8) | 9 .. 18 (8) | reported (pending ss_trim_centre) |
+| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | -0.0425 .. 0.025 (18) | -0.0875 .. 0.025 (18) | -0.0875 .. -0.025 (18) | not run in CI (time): tt and ss_cold from the whole sign-off of commit c00010a (before the comparator's watch), ff_hot from its 18 runs with the watch (commit 7b1de04, schematics of ra and ra_trim), all within the row; not rerun on the final cells (pending nova_hush:spec:dc_error) |
 | SNDR at -2 dBFS, model (dB) | >= 70 | - | - | - | no bench yet (pending) |
-| power at 1.2 V, 27 C (uW) | <= 25 | 23.94 | - | - | met (VDDA 14.70, comparator 1.18, drivers 1.06, VREFP 3.87, controller 3.13) |
+| power at 1.2 V, 27 C (uW) | <= 25 | 24.14 | - | - | met (VDDA 14.76, comparator 1.21, drivers 1.15, VREFP 3.87, controller 3.15) |
 | loop-filter coefficients, model vs transistors (%) | <= 2 | - | - | - | no bench yet (pending) |
 | controller bench (failures) | 0 | 0 | - | - | met |
 | controller setup slack (ns) | >= 0 | - | - | - | no flow yet (pending) |
 | controller hold slack (ns) | >= 0 | - | - | - | no flow yet (pending) |
 | stretch: SNDR, model (dB) | >= 76 | - | - | - | no bench yet (pending) |
 | stretch: comparator offset (mV, values; sigma in the state) | sigma <= 4 | - | - | - | met: sigma 1.044 mV of 30 samples |
-| reported: RA gain before trim, code 16 (%) | none | -3.697 .. 5.275 (8) | -12.23 .. -3.688 (8) | -0.6762 .. 5.476 (8) | reported (plan R3: 3 sigma <= 10 %; pending untrimmed_spread) |
+| reported: RA gain before trim, code 16 (%) | none | -2.783 .. 7.797 (8) | -14.25 .. -4.725 (8) | 1.106 .. 8.678 (8) | reported (plan R3: 3 sigma <= 10 %; pending untrimmed_spread); from the final CI run on, in the whole sign-off only |
 <!-- /results -->
 
-CI's sign-off (`bash .ci/run` in a clean clone of commit d970391, 2026-12-20, 8 cores; every row's bench
-but dc_error's) took 2574 s (42.9 minutes; plan: 60) and ended `SIGNOFF OPEN nova_hush`. The block configurations in the same run: lf_caps and
-ra SIGNOFF PASS, ra_trim SIGNOFF OPEN (its ratio row, pending). The dc row comes from the whole sign-off
-(`signoff run` of the configuration that then held the dc bench, the same as today's
-signoff/nova_hush_full.toml, in a clean clone of commit c00010a, whose cells equal this commit's; stopped
-once its 54 dc runs had ended, 101 minutes after it started): 51 runs within the row, three ff_hot runs
-void ("timestep too small" in comparator decisions; design review F4 open, pending `converter_tstep`).
-The same run's cal runs read as CI's (the runs are deterministic): all 24 within -1.87 .. +1.32 %, 21 of
-24 within the plan's +-1.5 %, 13 conversions everywhere; trims 13 .. 20 (tt), 20 .. 30 (ss_cold), 13 ..
-20 (ff_hot).
+CI's sign-off, final run: `bash .ci/run` in a clean clone of commit 5359bf1 (2026-12-21, 8 cores, empty
+HOME) took CI2_TIME and ended CI2_VERDICT. It runs every row's bench but dc_error's and the reported
+stretch row ra_gain_untrimmed's (both in signoff/nova_hush_full.toml, outside CI). Its cells equal those
+of the table's run (commit 613b58a, which still ran the untrimmed bench and took 4028 s, 67 minutes,
+over the plan's 60: with the comparator's step-control watch the untrimmed runs took 10 to 11 minutes
+each with eight sharing the machine). CI2_SAME The block configurations in both runs: lf_caps and ra
+SIGNOFF PASS, ra_trim SIGNOFF OPEN (its ratio row, pending). The converter simulates the drawn core
+extracted (ra and ra_trim on the project's own extraction with the fingers merged, lf_caps as signoff
+extracts it), with the comparator's step-control watch (design review F4) and Cr2/Cr3's 4u store
+switches (cal_aim). The dc row's figures are the whole sign-off's of commit c00010a at tt and ss_cold and
+the 18 ff_hot runs of commit 7b1de04 with the watch (schematics of ra and ra_trim); the dc bench has not
+been run on the final cells.
 
 ### Unit capacitor (design review F6)
 
@@ -164,8 +165,7 @@ and layouts of commit 9fdc64d, two runs at once on the shared machine; tt and ff
 Merged, the core costs what the schematics cost and gives the finger-by-finger results (the
 finger-by-finger figures at ss_cold and ff_hot are those of the earlier drawn-core configuration, the
 same netlists). The untrimmed bench at tt on the drawn core: +3.559 % at code 16 (nominal devices,
-358 s). The 24 mismatch samples on the drawn core run in CI's sign-off and have not been run yet
-(pending `ra_gain_trimmed_extracted`).
+358 s). These runs were made before the comparator's step-control watch and the store-switch change; on the final cells CI's sign-off calibrates the drawn core within the row at all 24 samples (the table).
 
 The converter's robustness run (`signoff sim signoff/blocks.toml sine --corner C --at nwords=128`, 142
 conversions of a 4 kHz -2 dBFS sine after calibration, nominal devices, 2026-12-20, cells of commit
@@ -225,13 +225,13 @@ with the packages in `requirements.txt`, and the IHP SG13G2 kit under `$PDK_ROOT
     make layout  # the drawn blocks from their Magic scripts: build/layout/{lf_caps,ra,ra_trim}.gds
     make png     # the layout pictures in docs/ (KLayout)
     make test    # CI's sign-off: signoff run signoff/{lf_caps,ra,ra_trim}.toml, then signoff/nova_hush.toml
-    make signoff-full  # the whole sign-off with the dc row's bench (signoff/nova_hush_full.toml), outside CI
+    make signoff-full  # the whole sign-off with the dc and untrimmed benches (signoff/nova_hush_full.toml), outside CI
 
-CI's sign-off (`.ci/run`, which runs `make test`) took 2574 s in a clean clone of commit d970391 with an
-empty HOME on 8 cores (2026-12-20): the three block configurations about 6 minutes, then the converter's
-rows about 37. The whole sign-off (`make signoff-full`) takes about two hours: its 54 dc runs alone
-ended 101 minutes after the start of the run of commit c00010a (design review F5; pending ci_time,
-sim_time, nova_hush:spec:dc_error).
+CI's sign-off (`.ci/run`, which runs `make test`) took CI2_TIME in a clean clone of commit 5359bf1 with an
+empty HOME on 8 cores (2026-12-21). The whole sign-off (`make signoff-full`) adds the dc bench's 54 runs
+(about 70 minutes of the machine before the comparator's step-control watch, more with it) and the
+untrimmed bench's 24 (about 30 minutes of the machine with the watch); it was last run whole on commit
+c00010a, about two hours (design review F5; pending ci_time, sim_time, nova_hush:spec:dc_error).
 
 `make demo` on 2026-12-20 with the first cut's cells (commit 58bcf0f; not rerun on this commit's cells), tt, vin = 0.03 V: reset released at 3.06 us, CAL_DONE
 after 11 conversions, DVALID after 13, trim T = 15, first words 15 17 15 17 15 17 15 16 17 15 16 16 17 15
@@ -241,7 +241,7 @@ after 11 conversions, DVALID after 13, trim T = 15, first words 15 17 15 17 15 1
 this project needs. The last line of each is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means all that failed is on the pending list (`signoff/pending`), which CI prints. CI's sign-off
 runs every row's bench but dc_error's, whose 54 converter runs alone take about 70 minutes of the
-machine: CI lists that row as open, with the figures of the whole sign-off's last run. `.ci/run`
+machine, and the reported ra_gain_untrimmed's: CI lists dc_error as open, with the figures of its last runs. `.ci/run`
 installs the Python packages, runs `make test` and prints the pending list.
 
 ## Files

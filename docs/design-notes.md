@@ -42,6 +42,14 @@ each block's list. Figures name the bench and corner that showed them.
   ended within one code). The bias then also settles 4.1 us after the supply ramp at ss_cold
   (benches/ra_start.sp), against 33 us with the capacitor.
 
+- CI's sign-off of commit 613b58a (the comparator's step-control watch, the drawn core extracted, the
+  store-switch change) took 4028 s, over the plan's 60 minutes: cal's 24 runs took about 6 minutes each,
+  but the untrimmed bench's 24 runs (14 conversions of a DC input near mid-scale, TEST 01) 10 to 11 minutes
+  each with eight sharing the machine, most likely because their decisions sit near balance more often
+  and the watch now resolves each one (not measured per decision). Decision: the reported stretch row
+  ra_gain_untrimmed (no limit) is run by the whole sign-off (signoff/nova_hush_full.toml) with dc, not by
+  CI; its last figures are CI's run of 613b58a (README).
+
 ## CDAC, comparator, drivers
 
 - The first-cut unit capacitor (1.0 pF) missed the specification's -76 dBc of in-band mismatch
