@@ -122,7 +122,7 @@ each block's list. Figures name the bench and corner that showed them.
   repeats alone in 40 s; at the stop only the comparator moves (x1 / x2 within 0.1 mV, o1 / o2 within
   2.5 mV, steps of about 1.5 ns). Raising itl4 to 200 left it at the same instant; XSPICE resets trtol
   to 1, so trtol trials change nothing. Cause, found on the comparator alone under the decks' options
-  (build/scratch-free trial decks, 2026-12-20; now benches/comp_steps.sp): the decks' charge tolerance
+  (trial decks outside the repository, 2026-12-20; the check is now benches/comp_steps.sp): the decks' charge tolerance
   chgtol = 1e-13 C is about a hundred times the charge on the latch nodes (about 0.1 pF at 0.3 V), so
   the truncation-error control never looks at the latch; gear then steps 1 to 1.5 ns (up to the 20 ns
   maximum) through a regeneration whose time constant at the latch's balanced point is about 0.35 ns
