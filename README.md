@@ -57,11 +57,11 @@ Figures from CI's sign-off in a clean clone of commit 613b58a (2026-12-21, 4028 
 <!-- /results -->
 
 CI's sign-off, final run: `bash .ci/run` in a clean clone of commit 5359bf1 (2026-12-21, 8 cores, empty
-HOME) took CI2_TIME and ended CI2_VERDICT. It runs every row's bench but dc_error's and the reported
+HOME) took 2991 s (49.9 minutes) and ended `SIGNOFF OPEN nova_hush` (open: dc_error not run in CI, sndr, lf_coefficients, ctrl setup and hold slack, all pending). It runs every row's bench but dc_error's and the reported
 stretch row ra_gain_untrimmed's (both in signoff/nova_hush_full.toml, outside CI). Its cells equal those
 of the table's run (commit 613b58a, which still ran the untrimmed bench and took 4028 s, 67 minutes,
 over the plan's 60: with the comparator's step-control watch the untrimmed runs took 10 to 11 minutes
-each with eight sharing the machine). CI2_SAME The block configurations in both runs: lf_caps and ra
+each with eight sharing the machine). Its cal runs gave the same figures as the table's run, sample by sample, and its power run 24.14 uW. The block configurations in both runs: lf_caps and ra
 SIGNOFF PASS, ra_trim SIGNOFF OPEN (its ratio row, pending). The converter simulates the drawn core
 extracted (ra and ra_trim on the project's own extraction with the fingers merged, lf_caps as signoff
 extracts it), with the comparator's step-control watch (design review F4) and Cr2/Cr3's 4u store
@@ -227,7 +227,7 @@ with the packages in `requirements.txt`, and the IHP SG13G2 kit under `$PDK_ROOT
     make test    # CI's sign-off: signoff run signoff/{lf_caps,ra,ra_trim}.toml, then signoff/nova_hush.toml
     make signoff-full  # the whole sign-off with the dc and untrimmed benches (signoff/nova_hush_full.toml), outside CI
 
-CI's sign-off (`.ci/run`, which runs `make test`) took CI2_TIME in a clean clone of commit 5359bf1 with an
+CI's sign-off (`.ci/run`, which runs `make test`) took 2991 s (49.9 minutes) in a clean clone of commit 5359bf1 with an
 empty HOME on 8 cores (2026-12-21). The whole sign-off (`make signoff-full`) adds the dc bench's 54 runs
 (about 70 minutes of the machine before the comparator's step-control watch, more with it) and the
 untrimmed bench's 24 (about 30 minutes of the machine with the watch); it was last run whole on commit
