@@ -106,7 +106,8 @@ is the one still over (pending ctrl_power_line); with the moderate-inversion pai
 
 Block benches (`signoff sim signoff/blocks.toml BENCH --corner C -j 1`, 2026-12-20, cells of this commit
 unless said; the residue amplifier's full sweeps ran in a scratch copy whose device lines equal this
-commit's, and the quick run at tt from the repository gave the same figures):
+commit's, and the quick run at tt from the repository gave the same figures; the ra_store and ra_repeat rows
+but the droop were run before the Cr2/Cr3 store switches went from 2u to 4u, commit e301661, and not rerun):
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -118,7 +119,7 @@ commit's, and the quick run at tt from the repository gave the same figures):
 | ra_store: trim ends against code 16 | -19.3 / +15.7 % | -20.7 / +17.5 % | -16.2 / +10.5 % |
 | ra_store: trim step (least .. largest), monotonic | 0.97 .. 1.29 %, yes | 1.11 .. 1.35 %, yes | 0.55 .. 1.15 %, yes |
 | ra_store: held tail gate, step at turn-on / left after a store (mV) | -0.23 / 0.02 | +0.26 / 0.01 | -0.92 / 0.02 |
-| ra_store: hold droop of Cr2 over two conversions (LSB) | | | 0.00074 |
+| ra_store: hold droop of Cr2 over two conversions (LSB) | | | 0.0021 (Cr2/Cr3 store switches 4u, commit e301661; 0.00074 at 2u) |
 | ra_repeat: first store against the 101st | -0.024 % | | |
 | ra_start: tail settled after a valid supply | | 9.14 us | |
 | ra_store, 8 mismatch samples: offset sigma; untrimmed gain at code 16 | 0.44 mV; -6.5 .. +3.6 % | | |
