@@ -1,0 +1,1 @@
+"""nova-hush behavioural model: one file a mechanism (architecture, section "Loop")."""
