@@ -4,6 +4,8 @@ nova-hush sine: robustness run of the converter, a -2 dBFS coherent sine after t
 * Blackman-Harris window). Block bench, not a sign-off row: signoff/blocks.toml, bench sine.
 *   signoff sim signoff/blocks.toml sine --corner tt                  (maximum step 20 ns, as dc)
 *   signoff sim signoff/blocks.toml sine --corner tt --at tstep=5n    (maximum step 5 ns)
+*   signoff sim signoff/blocks.toml sine --corner tt --at mode=1,trimin=16  (TEST = 01: no calibration,
+*                                                                   trim = TRIM_IN = trimin)
 * nwords words are read after DVALID; the sine makes ncycles whole cycles in them (coherent):
 * fin = ncycles * 512 kHz / nwords (384 words, 1 cycle: 1.333 kHz, harmonics 2 and 3 in band).
 .include benches/converter.inc
@@ -16,6 +18,9 @@ nova-hush sine: robustness run of the converter, a -2 dBFS coherent sine after t
 .param t_stop = {t_rel + (14 + nwords) * 8 * tck}
 .param fin = {ncycles / (nwords * 8 * tck)}
 .param amp = {0.7943282 * vref}
+* mode 0: TEST = 00 (calibrate, then convert); mode 1: TEST = 01 (trim = TRIM_IN = trimin, no calibration)
+.param mode = 0
+.param trimin = 16
 * for benches/sine_post.py
 .csparam nwords = {nwords}
 .csparam ncycles = {ncycles}
@@ -33,14 +38,14 @@ RINP vinps vinp 100
 RINN vinns vinn 100
 VCLK clk 0 pulse(0 {vdd} {t_rel - 1u} 1n 1n {tck/2 - 1n} {tck})
 VRST rstn 0 pwl(0 0 {t_rel} 0 {t_rel + 100p} {vdd})
-* TEST = 00
+* TEST = 0 mode; TRIM_IN = trimin (read in TEST = 01 only)
 VT1 test1 0 0
-VT0 test0 0 0
-VTR4 trim4 0 {vdd}
-VTR3 trim3 0 0
-VTR2 trim2 0 0
-VTR1 trim1 0 0
-VTR0 trim0 0 0
+VT0 test0 0 {mode * vdd}
+VTR4 trim4 0 {vdd * (floor(trimin / 16) - 2 * floor(trimin / 32))}
+VTR3 trim3 0 {vdd * (floor(trimin / 8) - 2 * floor(trimin / 16))}
+VTR2 trim2 0 {vdd * (floor(trimin / 4) - 2 * floor(trimin / 8))}
+VTR1 trim1 0 {vdd * (floor(trimin / 2) - 2 * floor(trimin / 4))}
+VTR0 trim0 0 {vdd * (trimin - 2 * floor(trimin / 2))}
 
 .options method=gear abstol=1e-10 chgtol=1e-13 cshunt=1e-16
 .save v(rstn) v(dvalid) v(caldone) v(calfail) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0)
