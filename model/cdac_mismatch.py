@@ -43,16 +43,46 @@ LIMIT_DBC = -76.0          # the specification: mismatch distortion below -76 dB
 Q3SIGMA = 1.0 - 0.00135    # the 3-sigma draw: 0.135 % of draws are worse
 
 
-def draw_groups(cu, draws, seed):
-    """Units per group and side, each side counted against its own mean unit: shape (draws, side, group)."""
-    area_um2 = cu / CMIM_DENSITY
-    sigma = CMIM_SIGMA_UM / np.sqrt(area_um2)
+def unit_sigma(cu):
+    """sigma(dC/C) of one drawn unit of capacitance cu (its area at the typical cap corner)."""
+    return CMIM_SIGMA_UM / np.sqrt(cu / CMIM_DENSITY)
+
+
+def draw_units(cu, draws, seed):
+    """Every unit drawn, summed per group and side, in units of the nominal Cu: shape (draws, side, group)."""
+    sigma = unit_sigma(cu)
     rng = np.random.default_rng(seed)
     a = np.zeros((draws, 2, 5))
     for k, n in UNITS.items():
         a[:, :, k] = (1.0 + sigma * rng.standard_normal((draws, 2, n))).sum(axis=2)
-    a *= 16.0 / a.sum(axis=2, keepdims=True)
     return a
+
+
+def draw_groups(cu, draws, seed):
+    """Units per group and side, each side counted against its own mean unit: shape (draws, side, group)."""
+    a = draw_units(cu, draws, seed)
+    return a * (16.0 / a.sum(axis=2, keepdims=True))
+
+
+LF_UNITS = (4, 2, 2)       # Cr1, Cr2, Cr3: units of Cu a side (C_LF = 2 Cu)
+
+
+def draw_lf(cu, draws, seed):
+    """The loop-filter capacitors' units, drawn like the DAC's (a stream of their own, so the DAC's draws
+    stay those of the sizing run): (draws, side, capacitor) in units of the nominal Cu."""
+    sigma = unit_sigma(cu)
+    rng = np.random.default_rng([seed, 1])
+    r = np.zeros((draws, 2, 3))
+    for j, n in enumerate(LF_UNITS):
+        r[:, :, j] = (1.0 + sigma * rng.standard_normal((draws, 2, n))).sum(axis=2)
+    return r
+
+
+def dac_weights(a, vref=VREF):
+    """(both, half_up, half_dn) in volts, input-referred: group k on both sides, the half-LSB unit on
+    one side (P up, N down). a: draw_groups' units."""
+    lsb = 2 * vref / 32
+    return (a[:, 0, :4] + a[:, 1, :4]) / 2.0 * lsb, a[:, 0, 4] / 2.0 * lsb, a[:, 1, 4] / 2.0 * lsb
 
 
 def blackman_harris4(n):

@@ -417,3 +417,28 @@ each block's list. Figures name the bench and corner that showed them.
   on cells/ra.spice: 0.95 pF with ng=60, 1.62 pF with the fingers as m=60), so part of the gap between the
   schematic's and the drawn core's trims at tt (16 against 12) is this modelling choice of the kit, not
   the layout; which of the two forms is nearer silicon is not known here.
+
+## Model
+
+- PSP's per-device totals in ngspice's integrated noise plot are wrong for the store switches: one 8u
+  store switch read 6.5 mV of output noise against a total of 0.17 mV (.noise of the RA storing into
+  Cr1 and Cr2, ss_cold, code 26). The leaf contributions (idid, igig, flicker, ...) do add up to the
+  total in power, to six digits. Fix: benches/model.py uses only onoise_spectrum and onoise_total, and
+  fails if the spectrum is not positive everywhere or does not integrate to the total within 5 %.
+  Before the RA's figures, the same run checks one rhigh (R_L's size) against 4kTR: 1.0001 at every corner.
+- The first store deck of the model bench wrote the pulse period as a bare parameter name (tconv) and
+  ngspice stopped ("unknown parameter"). Fix: {tconv} in braces.
+- The stretch row (sndr_stretch, >= 76 dB) is missed at all three corners: 73.3 to 74.2 dB at the 3-sigma draw
+  (docs/model.md). Cause: the loop's gain at the worse neighbouring trim code. The search aims the chord
+  gain at +-s at G0; the residues spread over +-s and see the fitted gain, about 2c/5 higher (c =
+  2.6 / 3.7 / 3.5 % at tt / ss_cold / ff_hot), and one trim step up adds 0.5 to 0.9 %: the loop's gain is +1.9 to +2.4 % from
+  G0, and with the cubic its quantization leakage is -76.3 to -77.9 dBc. That comes on top of the DAC's mismatch
+  harmonics at the 3-sigma draw (-77.1 dBc). Fix (not made here; design review F3, pending cal_aim): aim
+  the calibration at the fitted gain (a test step near s/2, or the target corrected by the measured c),
+  which centres the trim's error on G0 (the worse neighbour then about one step, 0.5 to 1.3 %, from G0), and a linear range within 2 % at +-s.
+- The SNDR of one run with a gain error depends on the exact pattern of the 5-bit words: sweeping the
+  comparator's offset over +-4 mV in 0.2 mV steps (model at tt's parameters, ideal DAC) moved the
+  SNDR between 77.0 and 79.0 dB with no trend. The single-run lines (qleak_*) carry that scatter; the sndr_db row's
+  quantile is taken over 1000 draws whose DAC errors vary the pattern, so it does not rest on one pattern.
+  The bench's offsets are those of nominal devices (a few uV); mismatch offsets (comparator sigma about
+  1 mV) are not drawn, as the row runs without samples.
