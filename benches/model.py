@@ -12,7 +12,9 @@ Transistor runs (this corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, nominal dev
           neighbours. The residual gain error the model uses is the worse neighbour's (the two-pass
           search can end one step off, design review F1), not the lucky code's.
           At the code found: +-s/4 (compression c = 1 - G_s / G_s/4), +-2s, +-4s, +-10s (the clip),
-          +-s again after the overload (recovery), the offset of a store.
+          +-s again after the overload (recovery), the offset of a store, and Cr2's gain against
+          Cr1's (G2 / G1: the loop's gain at DC is (2 G1 - G2) / G0). The top plates are ideal
+          capacitors of 16 Cu at this corner, set through ideal switches that open before the store.
   comp    the comparator alone, its offset by bisection inside one run (as benches/compos.sp).
   noise   rhigh alone against 4kTR (the kit's resistors must make thermal noise before the RA's
           figures are trusted); .noise of the RA and its bias storing into Cr1 and Cr2 at the code
@@ -155,10 +157,11 @@ echo "cu = $cu"
 
 
 # ---- store: a sequence of residues stored by the RA at one trim code ------------------------------
-def deck_store(code, seq, vdd):
+def deck_store(code, seq, vdd, c_top):
     """Conversion k puts residue seq[k] (differential, V) on the top plates (ideal switches, open before
     the store, as benches/ra_store.sp) and stores it in P7 into Cr1 and Cr2; d_k is Cr1's difference
-    60 ns after that store (conversion 0 is a warm-up)."""
+    60 ns after that store (conversion 0 is a warm-up), e_k Cr2's. c_top: each top plate's C_DAC at
+    this corner (16 Cu measured)."""
     def pwl(sign):
         pts = []
         for k, u in enumerate(seq):
@@ -170,6 +173,8 @@ def deck_store(code, seq, vdd):
     for k in range(1, len(seq)):
         meas.append(f"meas tran m{k} find dc1 at={(k + 1) * TCONV + 60e-9:.6e}")
         meas.append(f'echo "d_{k} = $&m{k}"')
+        meas.append(f"meas tran n{k} find dc2 at={(k + 1) * TCONV + 60e-9:.6e}")
+        meas.append(f'echo "e_{k} = $&n{k}"')
     tstop = len(seq) * TCONV + 100e-9
     return head(f"model bench: RA store sequence at trim code {code}") + f"""
 .param tc = {TC}
@@ -177,9 +182,9 @@ def deck_store(code, seq, vdd):
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VCMT vcmt 0 {VCMT}
-* the top plates: C_DAC = 16 x 1.3 pF a side, set through ideal switches while SET is high
-CTP vtp 0 20.8p
-CTN vtn 0 20.8p
+* the top plates: C_DAC = 16 Cu a side at this corner, set through ideal switches while SET is high
+CTP vtp 0 {c_top:.6e}
+CTN vtn 0 {c_top:.6e}
 VUP up 0 {pwl(+1)}
 VUN un 0 {pwl(-1)}
 SSP up vtp set 0 swm
@@ -203,9 +208,10 @@ XC c1p c1n j1 c2p c2n j2 c3p c3n j3 lf_caps
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save c1p c1n
+save c1p c1n c2p c2n
 tran 1n {tstop:.6e} 0 5n
 let dc1 = v(c1p) - v(c1n)
+let dc2 = v(c2p) - v(c2n)
 {chr(10).join(meas)}
 .endc
 .end
@@ -220,13 +226,14 @@ def gain_triplet(d, k0, amp):
 
 
 class Store:
-    def __init__(self, d, vdd, s):
-        self.d, self.vdd, self.s, self.gain = d, vdd, s, {}
+    def __init__(self, d, vdd, s, c_top):
+        self.d, self.vdd, self.s, self.c_top, self.gain = d, vdd, s, c_top, {}
 
     def at(self, code):
         if code not in self.gain:
             seq = [-self.s, -self.s, self.s, -self.s]
-            f = spice(self.d, f"store_{code}", deck_store(code, seq, self.vdd), ["d_1", "d_2", "d_3"])
+            f = spice(self.d, f"store_{code}", deck_store(code, seq, self.vdd, self.c_top),
+                      ["d_1", "d_2", "d_3"])
             self.gain[code] = gain_triplet([None, f["d_1"], f["d_2"], f["d_3"]], 1, self.s)[0]
         return self.gain[code]
 
@@ -368,11 +375,14 @@ def run():
     v_os_comp = -1e-3 * f["offset_mv"]
 
     # 3. trim search, neighbours, characterisation at the code found
-    st = Store(d, vdd, s)
+    st = Store(d, vdd, s, 16 * cu)
     code = st.search(g0)
     seq = [-s / 4, -s / 4, s / 4, -s / 4, -s, s, -s, 2 * s, -2 * s, 4 * s, -4 * s, 10 * s, -10 * s, -s, s, -s]
-    f = spice(d, f"char_{code}", deck_store(code, seq, vdd), [f"d_{k}" for k in range(1, len(seq))])
+    f = spice(d, f"char_{code}", deck_store(code, seq, vdd, 16 * cu),
+              [f"{x}_{k}" for k in range(1, len(seq)) for x in "de"])
     dk = [None] + [f[f"d_{k}"] for k in range(1, len(seq))]
+    ek = [None] + [f[f"e_{k}"] for k in range(1, len(seq))]
+    k2 = gain_triplet(ek, 4, s)[0] / gain_triplet(dk, 4, s)[0]     # G2 / G1 at +-s
     g_small, _ = gain_triplet(dk, 1, s / 4)
     g_s, off = gain_triplet(dk, 4, s)
     g_after, _ = gain_triplet(dk, 13, s)
@@ -385,9 +395,11 @@ def run():
         st.at(c)
 
     def fit_err(g):
-        return ra_code.scaled(g).fitted_gain() / g0 - 1.0
+        """The loop's gain at DC, (2 G1 - G2) / G0 with the fitted gains, less 1."""
+        return ra_code.scaled(g).fitted_gain() * (2.0 - k2) / g0 - 1.0
     worst = max(neighbours, key=lambda c: abs(fit_err(st.at(c))))
     ra_worst = ra_code.scaled(st.at(worst))
+    ra_worst_k = ra_code.scaled(st.at(worst) * k2)
 
     # 4. noise
     f = spice(d, "noise", deck_noise(code, vdd), ["rh_ohm", "rh_vn2", "rh_f", "tot_c1", "tot_c2", "tot_ra", "g_dc"])
@@ -416,14 +428,14 @@ def run():
     nom = loop.Caps.nominal(cu, c_p)
     ideal_w = qz.ideal_weights(vref)
 
-    def one(ra, caps=nom, weights=ideal_w, v_os=0.0, nse=None, h=None):
-        w, e = loop.run(x, weights, caps, ra, vref, v_os, nse, SEED_NOISE, h, amp)
+    def one(ra, caps=nom, weights=ideal_w, v_os=0.0, nse=None, h=None, ra_k=None):
+        w, e = loop.run(x, weights, caps, ra, vref, v_os, nse, SEED_NOISE, h, amp, ra_k)
         return w, e, sp.sndr_db(qz.level(w, vref), b)
 
     g_ideal = c_s / (2 * cu)                   # G0 of the nominal capacitors: g = 1 exactly
     sndr_ideal = one(rmod.linear(g_ideal), caps=loop.Caps.nominal(cu, c_p))[2][0]
     nd_gain = -one(rmod.linear(st.at(worst)))[2][0]
-    nd_ra = -one(ra_worst)[2][0]
+    nd_ra = -one(ra_worst, ra_k=ra_worst_k)[2][0]
     nd_offsets = -one(rmod.linear(g0), v_os=v_os_comp)[2][0]
 
     t0 = time.time()
@@ -431,7 +443,7 @@ def run():
     lf = cm.draw_lf(CU_DRAWN, DRAWS, SEED_DAC)
     caps = loop.Caps.drawn(cu, c_p, units, lf)
     weights = cm.dac_weights(units * (16.0 / units.sum(axis=2, keepdims=True)), vref)
-    w, e, sndr = one(ra_worst, caps, weights, v_os_comp, noise, hd2)
+    w, e, sndr = one(ra_worst, caps, weights, v_os_comp, noise, hd2, ra_worst_k)
     hd = sp.harmonics_dbc(e, amp, b)
     t_model = time.time() - t0
     # the words of the 3-sigma and the median draws, for scripts/model_plot.py (not read by any bench)
@@ -443,7 +455,8 @@ def run():
     # in-band noise lines (analytic, from the spectra and variances above)
     f_lo = sp.DC_BINS * sp.FS / n
     w1, wk = 4 * cu / (16 * cu), 2 * cu / (16 * cu)
-    a1, a2 = chs.coefficients(ra_worst.fitted_gain(), 16 * cu, 4 * cu, 2 * cu, c_p)
+    a1 = chs.coefficients(ra_worst.fitted_gain(), 16 * cu, 4 * cu, 2 * cu, c_p)[0]
+    a2 = chs.coefficients(ra_worst_k.fitted_gain(), 16 * cu, 4 * cu, 2 * cu, c_p)[1]
     k_in = c_s / (16 * cu)                     # top-plate volts to input volts
     p_samp = nz.white_inband_power(noise.samp_var, sp.FS, sp.BAND, f_lo)
     p_det = nz.white_inband_power(noise.det_var * k_in ** 2, sp.FS, sp.BAND, f_lo, (a1 + a2) ** 2)
@@ -487,6 +500,7 @@ def run():
     ro.emit("loop_gain_err_fit_pct", 100 * fit_err(st.at(worst)))
     ro.emit("a1", a1)
     ro.emit("a2", a2)
+    ro.emit("g2_over_g1", k2)
     ro.emit("compression_pct", 100 * comp_c)
     ro.emit("g_small", g_small)
     for (a, v), m in zip(large, (2, 4, 10)):

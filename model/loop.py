@@ -8,10 +8,11 @@ capacitor that holds the store of conversion n - 2 (crossed):
     x_eff[n] = x_in[n] + (Cr1 V1 - Cr_p V_p) / C_DAC                 the shared loop filter
     w[n], D  = SAR(x_eff[n] + V_c C_S / C_DAC) over the drawn DAC   quantizer.sar, comparator offset V_c
     u[n]     = (C_DAC / C_S)(x_eff[n] - D) + n_det[n]                top-plate residue, detach kT/C
-    V        = f(u[n]) + n_store[n]                                  residue_amp: gain, compression, clip, offset
-    V1 <- V + n_1[n],   V_p <- V + n_p[n]                            Cr1 and the freed ping-pong capacitor store
+    V1 <- f1(u[n]) + n_store[n] + n_1[n]                             residue_amp: gain, compression, clip, offset
+    V_p <- fk(u[n]) + n_store[n] + n_p[n]                            the freed ping-pong capacitor: its own store gain
 
-With f(u) = G u and nominal capacitors this is x_eff = x + a1 e[n-1] + a2 e[n-2], e = x_eff - D, with
+Cr1 and Cr_k store the same RA output through switches of equal W/C, but not exactly the same
+gain (G2/G1 from the bench's store runs). With f(u) = G u and nominal capacitors this is x_eff = x + a1 e[n-1] + a2 e[n-2], e = x_eff - D, with
 (a1, a2) = charge_sharing.coefficients(G, C_DAC, Cr1, Cr_k, C_p) = (2 g, -g), g = G / G0: the NTF
 1 - g (2 z^-1 - z^-2). The words stand for (w - 15.5) LSB; the DAC's error at the chosen word,
 (w - 15.5) LSB - D, is not shaped (cdac_mismatch).
@@ -60,10 +61,12 @@ def even_order_k2(hd2_dbc, amp):
     return 0.0 if hd2_dbc is None else 2.0 * 10 ** (hd2_dbc / 20.0) / amp
 
 
-def run(x, weights, caps, ra, vref, v_os_comp=0.0, noise=None, seed=0, hd2_dbc=None, amp=None):
+def run(x, weights, caps, ra, vref, v_os_comp=0.0, noise=None, seed=0, hd2_dbc=None, amp=None, ra_k=None):
     """Words (draws, N) and the DAC's error at each chosen word (V). weights: (both, half_up, half_dn)
     as quantizer.sar takes them; ra: residue_amp.ResidueAmp; v_os_comp: comparator offset at the top
-    plates, V; noise: Noise or None; hd2_dbc: the transistor converter's even-order term (default off)."""
+    plates, V; noise: Noise or None; hd2_dbc: the transistor converter's even-order term (default off);
+    ra_k: the store on Cr2 / Cr3 when it differs from Cr1's (default: the same)."""
+    ra_k = ra if ra_k is None else ra_k
     both, h_up, h_dn = weights
     draws, n = both.shape[0], x.size
     x_in = x + even_order_k2(hd2_dbc, amp) * x ** 2
@@ -90,9 +93,8 @@ def run(x, weights, caps, ra, vref, v_os_comp=0.0, noise=None, seed=0, hd2_dbc=N
         xe = x_in[i] + n_samp[:, i] + (caps.cr1 * v1 - caps.crk[:, p] * vk[:, p]) / caps.c_dac
         w, d = sar(xe, both, h_up, h_dn, k_os[p])
         u = k_top[p] * (xe - d) + n_det[:, i]
-        v = ra.store(u) + n_com[:, i]
-        v1 = v + n_1[:, i]
-        vk[:, p] = v + n_k[:, i]
+        v1 = ra.store(u) + n_com[:, i] + n_1[:, i]
+        vk[:, p] = ra_k.store(u) + n_com[:, i] + n_k[:, i]
         words[:, i] = w
         err[:, i] = level(w, vref) - d
     return words, err
