@@ -425,20 +425,27 @@ each block's list. Figures name the bench and corner that showed them.
   Cr1 and Cr2, ss_cold, code 26). The leaf contributions (idid, igig, flicker, ...) do add up to the
   total in power, to six digits. Fix: benches/model.py uses only onoise_spectrum and onoise_total, and
   fails if the spectrum is not positive everywhere or does not integrate to the total within 5 %.
-  Before the RA's figures, the same run checks one rhigh (R_L's size) against 4kTR: 1.0001 at every corner.
+  Before the RA's figures, the same run checks one rhigh (R_L's size) against 4kTR: 1.0001 to 1.0002 at the three corners.
 - The first store deck of the model bench wrote the pulse period as a bare parameter name (tconv) and
   ngspice stopped ("unknown parameter"). Fix: {tconv} in braces.
-- The stretch row (sndr_stretch, >= 76 dB) is missed at all three corners: 73.3 to 74.2 dB at the 3-sigma draw
-  (docs/model.md). Cause: the loop's gain at the worse neighbouring trim code. The search aims the chord
+- The stretch row (sndr_stretch, >= 76 dB) is missed at all three corners: 72.6 to 74.2 dB at the 3-sigma draw
+  (docs/model.md, commit b2e6bbe). Cause: the loop's gain at the worse neighbouring trim code. The search aims the chord
   gain at +-s at G0; the residues spread over +-s and see the fitted gain, about 2c/5 higher (c =
-  2.6 / 3.7 / 3.5 % at tt / ss_cold / ff_hot), and one trim step up adds 0.5 to 0.9 %: the loop's gain is +1.9 to +2.4 % from
-  G0, and with the cubic its quantization leakage is -76.3 to -77.9 dBc. That comes on top of the DAC's mismatch
+  2.6 / 3.7 / 3.6 % at tt / ss_cold / ff_hot), one trim step up leaves the chord 0.7 to 1.2 % above G0,
+  and at ss_cold Cr2 stores 0.46 % less than Cr1 (the DC gain is 2 G1 - G2): the loop's gain is +1.9 to
+  +2.7 % from G0, and with the cubic its quantization leakage is -74.5 to -78.2 dBc. That comes on top of the DAC's mismatch
   harmonics at the 3-sigma draw (-77.1 dBc). Fix (not made here; design review F3, pending cal_aim): aim
   the calibration at the fitted gain (a test step near s/2, or the target corrected by the measured c),
   which centres the trim's error on G0 (the worse neighbour then about one step, 0.5 to 1.3 %, from G0), and a linear range within 2 % at +-s.
 - The SNDR of one run with a gain error depends on the exact pattern of the 5-bit words: sweeping the
-  comparator's offset over +-4 mV in 0.2 mV steps (model at tt's parameters, ideal DAC) moved the
+  comparator's offset over +-4 mV in 0.2 mV steps (a scratch run of model/loop.py at tt's parameters
+  of commit 607ae98, ideal DAC, 2026-12-21) moved the
   SNDR between 77.0 and 79.0 dB with no trend. The single-run lines (qleak_*) carry that scatter; the sndr_db row's
   quantile is taken over 1000 draws whose DAC errors vary the pattern, so it does not rest on one pattern.
   The bench's offsets are those of nominal devices (a few uV); mismatch offsets (comparator sigma about
   1 mV) are not drawn, as the row runs without samples.
+- The sndr row holds at 72.6 dB at ss_cold only while the transistor converter makes no even harmonic
+  of its own. With the second harmonic that the F7 robustness sine read at tt (-72 dBc, 128 words)
+  carried into the model (`--at hd2_dbc=-72`), tt reads 69.8 dB, under the row. Cause: design review F7's
+  asymmetry, not found yet. Fix: find and remove it, or measure it on a longer sine (its own floor at
+  128 words is -73 to -77 dBc) and carry that figure; the model's parameter hd2_dbc is off by default.

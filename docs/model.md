@@ -1,0 +1,89 @@
+# nova-hush behavioural model
+
+The model that the specification's SNDR rows (sndr >= 70 dB at every corner, stretch sndr_stretch >= 76 dB)
+are judged on. One file a mechanism in model/, each reading like its equations; one loop that combines
+them, vectorised over CDAC draws; one bench, benches/model.py, that takes every parameter from its own
+short transistor runs at the corner.
+
+## Mechanisms and where their parameters come from
+
+| mechanism | file | parameter | from (benches/model.py, this corner, nominal devices) |
+|---|---|---|---|
+| quantization | model/quantizer.py | levels (w - 15.5) LSB, LSB = 2 vref / 32; SAR over the drawn DAC | the specification |
+| charge-sharing loss | model/charge_sharing.py | C_S, C_p, G0 = C_S / C_LF; coefficients a1 = G Cr1 / C_S, a2 = -G Cr_k / C_S | deck `cs`: the half-LSB unit's step s at the top plates with both CDAC sides, lf_switch sharing Cr1 and Cr2, lf_caps, the RA (off) and the comparator attached; Cu from an AC run of one unit; C_S = Cu (VREFP - VCM) / s, C_p = C_S - 22 Cu |
+| residual gain error | model/residue_amp.py | the chord gain G at +-s of the worse neighbour of the trim code found | decks `store_<code>`: the RA (ra, ra_trim, ra_bias) storing -s, +s, -s into lf_caps through lf_switch; bisection for the code nearest G0, then both neighbours; the worse one (larger loop-gain error at DC with the fitted gains) is used |
+| RA compression and clip | model/residue_amp.py | cubic f(u) = G_lin (u - c u^3 / s^2) within +-s, c = 1 - G_s / G_s/4; beyond +-s the stored values measured at 2 s, 4 s, 10 s (the clip), held past 10 s | deck `char_<code>` at the code found: +-s/4, +-s, +-2s, +-4s, +-10s, then +-s again (recovery after the overload) |
+| Cr2 against Cr1 | model/loop.py | G2 / G1 at +-s (the loop's gain at DC is (2 G1 - G2) / G0) | the same `char_<code>` run, Cr2's plates |
+| comparator offset | model/quantizer.py | threshold shift, V_c C_S / C_DAC at the input | deck `comp`: bisection in one run (as benches/compos.sp); nominal devices, so only the systematic part (below the 2.4 uV resolution) |
+| RA offset | model/residue_amp.py | f(u + v_os) | the `char_<code>` run: half the sum of the +s and -s stores over G |
+| CDAC mismatch | model/cdac_mismatch.py | every unit drawn, sigma(dC/C) = 1 % / sqrt(area), 1000 seeded draws (seed 20261220); the loop-filter units drawn too (their own stream) | the kit's cap_cmim mismatch; the drawn unit 29.39 um square |
+| sampling kT/C | model/noise.py | 2 k T (C_DAC + C_p) / C_DAC^2 at the input | C_DAC = 16 Cu and C_p from `cs`; T of the corner |
+| loop-filter kT/C | model/noise.py | the detach: 2 k T C_3 / (C_top (C_top + C_3)) on the stored residue | as above |
+| RA and bias noise | model/noise.py | PSD of the stored voltage on Cr1, Cr2 and at the RA's outputs; aliased once a conversion (flicker stays in band, thermal folds flat); the part common to Cr1 and Cr_k kept common | deck `noise`: first one rhigh of R_L's size against 4kTR (the bench fails outside 0.9 .. 1.1), then `.noise` of ra + ra_trim + ra_bias storing into Cr1 and Cr2 at the code found, 10 Hz .. 10 GHz; the spectrum must integrate to ngspice's total within 5 % |
+| even harmonic of the transistor converter (design review F7) | model/loop.py | x + k2 x^2 giving hd2_dbc at the tone; off by default | not measured by the model bench: `--at hd2_dbc=-72` carries a figure from elsewhere for a comparison |
+
+The noise figures are an estimate: the RA's spectrum is that of an amplifier left on (it is on one phase
+in eight), the store is taken as settled (2 to 5.5 time constants in the transistors), and LFRST's
+reset noise left by an incomplete store is not counted. Not modelled: the comparator's noise (shaped by
+the NTF), random offsets (the row runs without mismatch samples; the comparator's sigma is about 1 mV,
+a DC term), the RA's drift after trim with temperature, and any settling error of the DAC or the share.
+
+The measurement (model/spectrum.py): a coherent -2 dBFS sine at 1031.25 Hz (bin 33 of 16384 words at
+Fs = 512 kHz), 4-term Blackman-Harris window, the tone +-4 bins, SNDR over bins 5 .. 256 (156 Hz to 8 kHz;
+bins 0..4 are DC and its leakage). sndr_db is the 0.135 % quantile of the 1000 draws (the 3-sigma draw).
+
+## Results
+
+`signoff sim -j 1 --out build/m_<corner> signoff/nova_hush.toml model --corner <corner>`, commit b2e6bbe,
+2026-12-21, two corners at once on the shared machine (cells as nova_hush.toml lists them: lf_caps, ra,
+ra_trim drawn and extracted, the rest schematics). Each run took 183 to 187 s wall on one thread:
+about 150 s of transistor runs and 20 s for the model over 1000 draws x 16384 words.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| **sndr_db, 3-sigma draw (dB)** | **74.24** | **72.56** | **72.82** |
+| sndr_median_db | 77.00 | 74.59 | 74.77 |
+| worst of 1000 draws | 74.05 | 72.29 | 72.74 |
+| sndr_ideal_db (ideal loop: the measurement's floor) | 92.12 | 92.12 | 92.12 |
+| quantization leakage, worse neighbour's chord gain alone, linear RA (dBc) | -83.85 | -85.22 | -81.32 |
+| quantization leakage and cubic, the RA as stored (dBc) | -78.24 | -74.47 | -75.76 |
+| CDAC mismatch harmonics 2..8, 3-sigma / median draw (dBc) | -77.08 / -87.73 | -77.08 / -87.78 | -77.08 / -87.77 |
+| noise in band: sampling / detach / store / total (dBc) | -103.9 / -106.9 / -96.3 / -95.3 | -104.7 / -107.6 / -95.7 / -94.9 | -102.8 / -105.8 / -95.9 / -94.8 |
+| s, the half-LSB unit's step at the top plates (mV) | 21.87 | 21.93 | 21.78 |
+| Cu (pF) / C_S (pF) / C_p (pF) | 1.300 / 29.73 / 1.123 | 1.430 / 32.59 / 1.137 | 1.171 / 26.88 / 1.114 |
+| G0 | 11.432 | 11.398 | 11.476 |
+| trim code found / its chord gain error (%) | 15 / -0.02 | 25 / -0.21 | 17 / +0.41 |
+| neighbours' chord gain error, code - 1 / code + 1 (%) | -1.25 / +0.92 | -1.42 / +0.71 | -0.43 / +1.18 |
+| worse neighbour used / loop gain at DC with the fitted gains (%) | 16 / +1.94 | 26 / +2.72 | 18 / +2.64 |
+| compression at +-s (%) / G2 / G1 | 2.57 / 1.0005 | 3.68 / 0.9954 | 3.62 / 1.0006 |
+| stored at 2s / 4s / 10s (mV; the cubic at 2s) | 451 / 594 / 666 (460) | 430 / 526 / 554 (441) | 415 / 519 / 620 (445) |
+| gain after the +-10s overload against before (%) | +0.11 | +0.03 | +0.21 |
+| a1 / a2 (fitted gains) | 2.040 / -1.020 | 2.045 / -1.018 | 2.054 / -1.028 |
+| RA offset / comparator offset, nominal devices (mV) | 0.008 / 0.001 | 0.003 / 0.001 | 0.015 / 0.001 |
+| rhigh's noise against 4kTR | 1.0001 | 1.0002 | 1.0001 |
+| noise: sampling, detach (uV rms); stored on Cr1, at the RA (uV rms, 10 Hz .. 10 GHz) | 20.5, 10.0; 172, 201 | 18.6, 9.1; 173, 208 | 23.1, 11.2; 187, 217 |
+
+The sndr row (>= 70 dB) is met at all three corners, the worst being ss_cold at 72.56 dB. The stretch row (>= 76 dB)
+is missed at all three. What sets the figure: the loop's gain at DC is 1.9 to 2.7 % above 1 at the worse
+neighbouring code, because the search aims the chord gain at +-s at G0 while residues spread over
++-s see the fitted gain, about 2c/5 higher (design review F3, pending cal_aim); with the cubic that
+is -74.5 to -78.2 dBc in band, on top of the DAC's mismatch harmonics at the 3-sigma draw (-77.1 dBc).
+Noise is about -95 dBc (flicker of the RA's pair dominates the in-band part: about 64 uV rms of the stored
+voltage between 156 Hz and 8 kHz at tt, entering at 1/8).
+
+With the transistor converter's second harmonic at -72 dBc (the F7 robustness sine at tt, 128 words,
+whose own floor is -73 to -77 dBc), the same bench at tt reads 69.83 dB (median 70.81):
+`signoff sim -j 1 --out build/m_tt_hd2 signoff/nova_hush.toml model --corner tt --at hd2_dbc=-72`
+(commit b2e6bbe, 183 s). The default run does not carry it.
+
+![model spectrum at ss_cold](model_spectrum.png)
+
+`docs/model_spectrum.png`: `python3 scripts/model_plot.py build/m_ss_cold/spec/model/ss_cold` after the
+ss_cold run above: the words of the 3-sigma draw and the median draw.
+
+## Running it
+
+- Sign-off bench at one corner: `signoff sim -j 1 --out build/m_tt signoff/nova_hush.toml model --corner tt`
+  (needs `make layout extracted` for the drawn core).
+- The unit capacitor's sizing (CDAC mismatch alone, ideal loop gain): `python3 model/cdac_mismatch.py`
+  (unchanged by the model: -77.07 / -76.19 / -76.32 dBc at 1.3 pF, as in the README).
