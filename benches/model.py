@@ -445,6 +445,8 @@ def run():
     weights = cm.dac_weights(units * (16.0 / units.sum(axis=2, keepdims=True)), vref)
     w, e, sndr = one(ra_worst, caps, weights, v_os_comp, noise, hd2, ra_worst_k)
     hd = sp.harmonics_dbc(e, amp, b)
+    y = qz.level(w, vref)
+    h2w, h3w = sp.harmonics_dbc(y, amp, b, [2]), sp.harmonics_dbc(y, amp, b, [3])
     t_model = time.time() - t0
     # the words of the 3-sigma and the median draws, for scripts/model_plot.py (not read by any bench)
     order = np.argsort(sndr)
@@ -480,6 +482,10 @@ def run():
     ro.emit("nd_offsets_dbc", nd_offsets)
     ro.emit("mismatch_hd_3sigma_dbc", np.quantile(hd, 1 - Q3SIGMA))
     ro.emit("mismatch_hd_median_dbc", np.median(hd))
+    # the words' own second and third harmonics (+-4 bins, the in-band floor included), median of the
+    # draws: the model's side of the comparison with the transistor converter's sine (design review F7)
+    ro.emit("words_h2_median_dbc", np.median(h2w))
+    ro.emit("words_h3_median_dbc", np.median(h3w))
     ro.emit("noise_sampling_dbc", dbc(p_samp))
     ro.emit("noise_detach_dbc", dbc(p_det))
     ro.emit("noise_store_dbc", dbc(p_store))
