@@ -429,7 +429,7 @@ each block's list. Figures name the bench and corner that showed them.
 - The first store deck of the model bench wrote the pulse period as a bare parameter name (tconv) and
   ngspice stopped ("unknown parameter"). Fix: {tconv} in braces.
 - The stretch row (sndr_stretch, >= 76 dB) is missed at all three corners: 72.6 to 74.2 dB at the 3-sigma draw
-  (docs/model.md, commit b2e6bbe). Cause: the loop's gain at the worse neighbouring trim code. The search aims the chord
+  (docs/model.md, commits b2e6bbe and 17e2950). Cause: the loop's gain at the worse neighbouring trim code. The search aims the chord
   gain at +-s at G0; the residues spread over +-s and see the fitted gain, about 2c/5 higher (c =
   2.6 / 3.7 / 3.6 % at tt / ss_cold / ff_hot), one trim step up leaves the chord 0.7 to 1.2 % above G0,
   and at ss_cold Cr2 stores 0.46 % less than Cr1 (the DC gain is 2 G1 - G2): the loop's gain is +1.9 to

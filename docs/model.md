@@ -34,10 +34,11 @@ bins 0..4 are DC and its leakage). sndr_db is the 0.135 % quantile of the 1000 d
 
 ## Results
 
-`signoff sim -j 1 --out build/m_<corner> signoff/nova_hush.toml model --corner <corner>`, commit b2e6bbe,
-2026-12-21, two corners at once on the shared machine (cells as nova_hush.toml lists them: lf_caps, ra,
-ra_trim drawn and extracted, the rest schematics). Each run took 183 to 187 s wall on one thread:
-about 150 s of transistor runs and 20 s for the model over 1000 draws x 16384 words.
+`signoff sim -j 1 --out build/m_<corner> signoff/nova_hush.toml model --corner <corner>`, commit 17e2950,
+2026-12-21 (cells as nova_hush.toml lists them: lf_caps, ra, ra_trim drawn and extracted, the rest
+schematics). tt and ss_cold ran together (178 and 171 s wall), ff_hot alone (156 s), one thread each:
+125 to 146 s of transistor runs and 18 to 22 s for the model over 1000 draws x 16384 words. Commit
+b2e6bbe gave the same figures (it did not print the words' harmonics).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -48,6 +49,7 @@ about 150 s of transistor runs and 20 s for the model over 1000 draws x 16384 wo
 | quantization leakage, worse neighbour's chord gain alone, linear RA (dBc) | -83.85 | -85.22 | -81.32 |
 | quantization leakage and cubic, the RA as stored (dBc) | -78.24 | -74.47 | -75.76 |
 | CDAC mismatch harmonics 2..8, 3-sigma / median draw (dBc) | -77.08 / -87.73 | -77.08 / -87.78 | -77.08 / -87.77 |
+| the words' own h2 / h3, median draw (dBc, +-4 bins with the floor in them) | -93.3 / -89.0 | -90.5 / -87.3 | -90.8 / -87.8 |
 | noise in band: sampling / detach / store / total (dBc) | -103.9 / -106.9 / -96.3 / -95.3 | -104.7 / -107.6 / -95.7 / -94.9 | -102.8 / -105.8 / -95.9 / -94.8 |
 | s, the half-LSB unit's step at the top plates (mV) | 21.87 | 21.93 | 21.78 |
 | Cu (pF) / C_S (pF) / C_p (pF) | 1.300 / 29.73 / 1.123 | 1.430 / 32.59 / 1.137 | 1.171 / 26.88 / 1.114 |
@@ -74,7 +76,9 @@ voltage between 156 Hz and 8 kHz at tt, entering at 1/8).
 With the transistor converter's second harmonic at -72 dBc (the F7 robustness sine at tt, 128 words,
 whose own floor is -73 to -77 dBc), the same bench at tt reads 69.83 dB (median 70.81):
 `signoff sim -j 1 --out build/m_tt_hd2 signoff/nova_hush.toml model --corner tt --at hd2_dbc=-72`
-(commit b2e6bbe, 183 s). The default run does not carry it.
+(commit b2e6bbe, 183 s; the same bench as 17e2950 but for the words' harmonics). The default run does
+not carry it. The model's own words show h2 near -90 dBc (median draw), where the transistor sine of F7
+read -72 dBc at tt.
 
 ![model spectrum at ss_cold](model_spectrum.png)
 
@@ -85,5 +89,8 @@ ss_cold run above: the words of the 3-sigma draw and the median draw.
 
 - Sign-off bench at one corner: `signoff sim -j 1 --out build/m_tt signoff/nova_hush.toml model --corner tt`
   (needs `make layout extracted` for the drawn core).
+- The loop against the plan's own figures: `python3 -m model.check` (ideal loop 92.12 dB against about
+  92.2; |g - 1| = 1.5 % gives 79.85 dB and 3 % 73.71 dB against the plan's about 81 and 75, one pattern
+  each; the cubic's chord (1 - c) and fitted line (1 - 3c/5) exact). Run 2026-12-21, commit 17e2950.
 - The unit capacitor's sizing (CDAC mismatch alone, ideal loop gain): `python3 model/cdac_mismatch.py`
   (unchanged by the model: -77.07 / -76.19 / -76.32 dBc at 1.3 pF, as in the README).
