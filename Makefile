@@ -15,8 +15,12 @@
 #   make signoff-full  the whole sign-off with the dc and untrimmed benches (signoff/nova_hush_full.toml),
 #                outside CI: about two hours or more on 8 cores
 #   make ctrl    the controller's self-checking bench alone
+#   make flow    the controller from RTL to a routed layout (ORFS on ihp-sg13g2, flow/config.mk) and its
+#                sign-off figures (bash flow/flow.sh, the bench flow): slack at the slow and fast Liberty
+#                corners, free flip-flops, routed power, cells, area; products in build/flow/
+#   make ctrl-png  the routed controller's picture docs/ctrl_layout.png (after make flow)
 
-.PHONY: all build layout extracted png demo test signoff-full ctrl lock clean
+.PHONY: all build layout extracted png demo test signoff-full ctrl flow ctrl-png lock clean
 
 all: build
 
@@ -86,6 +90,19 @@ signoff-full: build layout extracted
 
 ctrl:
 	bash scripts/ctrl_bench.sh
+
+flow:
+	mkdir -p build
+	bash flow/flow.sh > build/flow.txt || { cat build/flow.txt; exit 1; }
+	cat build/flow.txt
+
+CTRL_GDS = build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds
+
+ctrl-png: docs/ctrl_layout.png
+
+docs/ctrl_layout.png: $(CTRL_GDS) flow/ctrl_layout_png.py
+	core=$$(sed -n 's/^core_area_um2 = //p' build/flow.txt); [ -n "$$core" ] || { echo "no core_area_um2 in build/flow.txt: run make flow" >&2; exit 1; }; \
+	klayout -zz -r flow/ctrl_layout_png.py -rd gds=$(CTRL_GDS) -rd core=$$core -rd png=$@
 
 lock:
 	signoff lock

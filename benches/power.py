@@ -5,7 +5,7 @@ DVALID rises, the power delivered by each supply (VDDA, VDDC, VDDD) and by each 
 (VREFP, VCM, VCMT) is averaged over the next 32 conversions. The clock and the logic inputs are bench
 sources driving only bridges and are not counted (the specification excludes clock generation). A
 reference that absorbs charge on average is counted as zero, never subtracted. The controller's power
-comes from scripts/ctrl_power.sh: Yosys onto sg13g2_stdcell and OpenSTA, with the activity of this same
+comes from flow/ctrl_power.sh: Yosys onto sg13g2_stdcell and OpenSTA, with the activity of this same
 run (its reset and comparator decisions, one line a clock period, replayed on the gate netlist).
 Prints power_uw (the row's figure) and its parts.
 """
@@ -122,7 +122,7 @@ def run():
             rst = int(ro.at(t, c["rstn"], te - 2e-9)[0] > vdd / 2)
             cmp_ = int(ro.at(t, c["comp"], te - 2e-9)[0] > vdd / 2)
             f.write(f"{rst} {cmp_}\n")
-    r = subprocess.run(["bash", os.path.join(ROOT, "scripts", "ctrl_power.sh"), stim],
+    r = subprocess.run(["bash", os.path.join(ROOT, "flow", "ctrl_power.sh"), stim],
                        cwd=ROOT, capture_output=True, text=True)
     with open(os.path.join(d, "ctrl_power.log"), "w") as f:
         f.write(r.stdout + r.stderr)

@@ -21,7 +21,7 @@
 // (where every phase window that they gate is closed), one d latch while its windows are closed.
 // The sum-of-products below are written so that no product holds two inputs that move in
 // opposite directions at once and every 1 that must hold across a move is held by one product;
-// scripts/ctrl_hazards.py checks this by ternary simulation of the mapped netlist over every
+// flow/ctrl_hazards.py checks this by ternary simulation of the mapped netlist over every
 // transition the bench produces. P6 fall events use the latch lr rather than CLK itself:
 // SH = W(P1..P6) & ~lr has no CLK path that could race the window at the P7 rise.
 //
@@ -249,7 +249,7 @@ module ctrl (
 endmodule
 
 // Switch outputs, sums of products of the phase literals q / ~q, lr, the flags and d (see the
-// header). Synthesis maps this module gate for gate (scripts/ctrl_synth.tcl), so the structure
+// header). Synthesis maps this module gate for gate (flow/ctrl_synth.tcl), so the structure
 // written here is the structure in silicon. In each comment: the phases in which it is 1.
 module ctrl_out (
     input  logic [3:0] q,

@@ -1,14 +1,14 @@
 #!/usr/bin/env bash
 # Controller bench: builds and runs the self-checking Verilator bench tests/ctrl_tb.sv (DUT
 # rtl/ctrl_cosim.sv + rtl/ctrl.sv), synthesises the controller onto sg13g2_stdcell (typical
-# Liberty, scripts/ctrl_synth.tcl), counts the flip-flops on the free CLK, and checks the mapped
+# Liberty, flow/ctrl_synth.tcl), counts the flip-flops on the free CLK, and checks the mapped
 # output decode for static hazards over every input transition the bench produced
-# (scripts/ctrl_hazards.py). Run from anywhere; products in build/ctrl/.
+# (flow/ctrl_hazards.py). Run from anywhere; products in build/ctrl/.
 # Prints: failures = N, checks = M (the bench's, plus two: free_ffs <= 12 (R11) and no hazard),
 # free_ffs = K, hazards = H, transitions = T. Exits non-zero if any step cannot run or its output
 # cannot be parsed (a failing check is a figure, not an exit status).
 # Option: --stim FILE also writes the power stimulus (reset, calibration, 40 normal conversions)
-# in the format of scripts/ctrl_power.sh; tests/cases/ctrl_power_stim.txt was made this way.
+# in the format of flow/ctrl_power.sh; tests/cases/ctrl_power_stim.txt was made this way.
 set -euo pipefail
 export TMPDIR=/tmp
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -46,15 +46,15 @@ if [ $rc -ne 0 ] || [ -z "$bfail" ] || [ -z "$bchk" ] || [ "$bchk" -eq 0 ]; then
 fi
 
 # 2. synthesis, free flip-flops
-CTRL_OUT="$out/syn" yosys -q -l syn/synth.log -c "$root/scripts/ctrl_synth.tcl" > /dev/null 2>&1 \
+CTRL_OUT="$out/syn" yosys -q -l syn/synth.log -c "$root/flow/ctrl_synth.tcl" > /dev/null 2>&1 \
     || { tail -20 syn/synth.log >&2; echo "ctrl_bench: synthesis failed" >&2; exit 1; }
-python3 "$root/scripts/ctrl_free_ffs.py" syn/ctrl_flat.json > syn/ffs.txt \
+python3 "$root/flow/ctrl_free_ffs.py" syn/ctrl_flat.json > syn/ffs.txt \
     || { echo "ctrl_bench: flip-flop count failed" >&2; exit 1; }
 ffs=$(sed -n 's/^free_ffs = \([0-9][0-9]*\)$/\1/p' syn/ffs.txt)
 [ -n "$ffs" ] || { echo "ctrl_bench: no free_ffs" >&2; exit 1; }
 
 # 3. static hazards of the mapped output decode
-python3 "$root/scripts/ctrl_hazards.py" syn/ctrl_all.json "$lib" trans.txt > hazards.txt \
+python3 "$root/flow/ctrl_hazards.py" syn/ctrl_all.json "$lib" trans.txt > hazards.txt \
     || { cat hazards.txt >&2; echo "ctrl_bench: hazard check failed to run" >&2; exit 1; }
 haz=$(sed -n 's/^hazards = \([0-9][0-9]*\)$/\1/p' hazards.txt)
 ntr=$(sed -n 's/^transitions = \([0-9][0-9]*\)$/\1/p' hazards.txt)

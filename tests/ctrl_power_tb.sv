@@ -1,5 +1,6 @@
-// nova-hush controller: gate-level run of the synthesised netlist through a power stimulus, for
-// the activity (VCD) that OpenSTA's report_power reads. Icarus Verilog; used by ctrl_power.sh.
+// nova-hush controller: gate-level run of the synthesised (or routed) netlist through a power
+// stimulus, for the activity (VCD) that OpenSTA's report_power reads. Icarus Verilog; used by
+// flow/ctrl_power.sh and flow/flow.sh.
 //
 // Stimulus (+stim=FILE): header lines starting with '#' (# test=00, # trim_in=16,
 // # period_ns=244.140625), then one line a CLK period, "rst_n comp", the levels just before

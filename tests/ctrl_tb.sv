@@ -468,7 +468,7 @@ module ctrl_tb;
     clk = ~clk;
   endtask
 
-  // inputs of the output decode (for scripts/ctrl_hazards.py): q[3:0] lr run nrm sa st stp npar
+  // inputs of the output decode (for flow/ctrl_hazards.py): q[3:0] lr run nrm sa st stp npar
   // d[5:1]; every distinct transition seen is written to +trans=FILE with its kind
   function automatic string dec_state();
     return $sformatf("%b%b%b%b%b%b%b%b%b", dut.u_ctrl.q, dut.u_ctrl.lr, dut.u_ctrl.run,

@@ -14,7 +14,7 @@ hierarchy -check -top ctrl
 synth -top ctrl -noabc
 dfflibmap -liberty $lib
 abc -liberty $lib -dont_use sg13g2_mux* ctrl
-techmap -map $root/scripts/ctrl_gates_map.v ctrl_out* ctrl_ckand*
+techmap -map $root/flow/ctrl_gates_map.v ctrl_out* ctrl_ckand*
 opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean

@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # Controller power from Yosys onto sg13g2_stdcell (typical Liberty, 1.2 V, 25 C) and OpenSTA with
-# the activity of a stimulus: synthesise (scripts/ctrl_synth.tcl), run the gate-level netlist
+# the activity of a stimulus: synthesise (flow/ctrl_synth.tcl), run the gate-level netlist
 # through the stimulus in Icarus (tests/ctrl_power_tb.sv, kit cell models made compilable by
-# scripts/ctrl_cells_fn.py) to a VCD, read_vcd in OpenSTA and report_power.
-# Usage: scripts/ctrl_power.sh STIM_FILE     (format: tests/ctrl_power_tb.sv)
+# flow/ctrl_cells_fn.py) to a VCD, read_vcd in OpenSTA and report_power.
+# Usage: flow/ctrl_power.sh STIM_FILE     (format: tests/ctrl_power_tb.sv)
 # Prints ctrl_power_uw = X (total: internal + switching + leakage) and the parts; exits non-zero
 # if any step cannot run or its output cannot be parsed. Products in build/ctrl/power/.
 set -euo pipefail
@@ -20,10 +20,10 @@ out="$root/build/ctrl/power"
 mkdir -p "$out"
 cd "$out"
 
-CTRL_OUT="$out" yosys -q -l synth.log -c "$root/scripts/ctrl_synth.tcl" > /dev/null
+CTRL_OUT="$out" yosys -q -l synth.log -c "$root/flow/ctrl_synth.tcl" > /dev/null
 [ -s ctrl_net.v ] || { echo "ctrl_power: no netlist" >&2; exit 1; }
 
-python3 "$root/scripts/ctrl_cells_fn.py" \
+python3 "$root/flow/ctrl_cells_fn.py" \
     "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog" cells_fn.v
 iverilog -g2012 -o power_tb.vvp "$root/tests/ctrl_power_tb.sv" ctrl_net.v cells_fn.v \
     > iverilog.log 2>&1 || { cat iverilog.log >&2; exit 1; }
@@ -37,7 +37,7 @@ period=$(sed -n 's/^# *period_ns=\([0-9.eE+-]*\).*/\1/p' "$stim" | head -1)
 [ -n "$period" ] || period=244.140625
 
 CTRL_NET="$out/ctrl_net.v" CTRL_VCD="$out/ctrl_power.vcd" CTRL_PERIOD="$period" \
-    sta -no_init -no_splash -exit "$root/scripts/ctrl_power.tcl" > sta.log 2>&1 \
+    sta -no_init -no_splash -exit "$root/flow/ctrl_power.tcl" > sta.log 2>&1 \
     || { cat sta.log >&2; exit 1; }
 # Total line: Total  internal  switching  leakage  total  (W)
 read -r pint psw pleak ptot < <(awk '$1 == "Total" && NF >= 5 {print $2, $3, $4, $5; exit}' sta.log) \

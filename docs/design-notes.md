@@ -417,3 +417,46 @@ each block's list. Figures name the bench and corner that showed them.
   on cells/ra.spice: 0.95 pF with ng=60, 1.62 pF with the fingers as m=60), so part of the gap between the
   schematic's and the drawn core's trims at tt (16 against 12) is this modelling choice of the kit, not
   the layout; which of the two forms is nearer silicon is not known here.
+
+## Controller flow
+
+The flow is flow/flow.sh (bench flow, make flow); figures here are from its runs on branch flow,
+2026-12-21 (bash flow/flow.sh, 2 cores), each named by what changed.
+
+- dont_touch on the one-cell clock gates stopped clock tree synthesis (ODB-0370: the tree builder
+  reconnects each gate's CLK pin). Fix: dont_touch is released for the tree alone (PRE_CTS_TCL) and
+  set again before the timing repair after it (POST_CTS_TCL, SKIP_CTS_REPAIR_TIMING = 1); the flow
+  checks that the 14 gates stay single sg13g2_nor2b_1.
+- The stock TritonCTS tree took the routed controller to 12.0 uW against 3.1 uW for the synthesised
+  netlist (first cut, typical Liberty, the committed stimulus): buf_4/buf_8 H-trees with a root and two
+  levels under every gate, even for three flip-flops, 8 delay buffers and dummy loads for latency
+  balancing, 36 clock buffers in all, most on the free 4.096 MHz clock. CTS_ARGS with sg13g2_buf_1,
+  -no_insertion_delay, -dont_use_dummy_load and no tree under nets of 8 loads or fewer gave 6.15 uW
+  (same method). Fix, taken: at a 244 ns period skew costs only hold, which is repaired, so the tree is
+  built flat by hand (flow/pre_cts.tcl): parallel buf_1 of 8 loads at most where the fanout limit asks
+  for them (CLK: 3, g_e4: 2), nothing else; with the other fixes below, 4.31 uW.
+- OpenSTA gave the gated clock nets of the routed netlist the full clock activity (8.19 M/s) in place
+  of the VCD's: the four cnt flip-flops, clocked 32 times in 427 periods, read 0.27 uW each, as much as
+  the free ones (the synthesised netlist's same pins took the VCD's activity). Cause: with the clock
+  defined on CLK, a pin that the clock reaches is given the clock's activity where the VCD did not
+  annotate it. Fix: flow/ctrl_power.tcl defines a virtual clock (read_vcd needs a period), so every pin
+  takes the gate-level run's activity. The synthesised figure (flow/ctrl_power.sh, which the power
+  bench calls) moves from 3.1173 to 3.0846 uW.
+- The routed controller still draws 4.31 uW against 3.08 uW for its synthesised netlist, the figure
+  that the power bench adds to the converter (24.14 uW in CI's run of 613b58a with 3.15 uW from the
+  controller): the clock buffers, the port buffers, the hold and fanout buffers and the wiring (the run
+  with TritonCTS's buf_1 tree, 4.65 uW in all: clock buffers 0.97 uW, port buffers 0.32, repair buffers
+  0.15, the synthesised cells 3.16 with their wires). Not fixed here: the power bench still reads the
+  synthesised netlist, and with the routed figure the converter would read 24.14 - 3.15 + 4.31 =
+  25.3 uW, over the 25 uW row.
+- The first worst setup slack read 0.00 ns: OpenSTA prints a latch check whose data arrives while the
+  latch is open as slack 0 and passes the borrowed time on (the d latches take COMP 30 ns after the CLK
+  fall, in their open half). Fix: flow/ctrl_slack.py counts such a check by the borrowing it has left
+  (max time borrow - actual time borrow, about 92 ns at slow) and every other path by its slack.
+- A generated clock on COMP_CLK with COMP's input delay referred to it made OpenSTA 3.1.0 (sta) crash
+  in check_setup and report_checks. Fix: COMP is referred to the CLK fall (COMP_CLK rises there) with a
+  30 ns budget that holds COMP_CLK's own path, and COMP_CLK is timed as an output.
+- Yosys maps lr's reset (if (!RST_N) lr = 0; else if (g_lr) ...) into the latch's enable (one nand2b:
+  g_lr | ~RST_N), so OpenSTA inferred a clock-gating hold check on RST_N: -117 ns. Fix: a false path
+  from RST_N through that gate in flow/ctrl.sdc, with the reason (an asynchronous reset, not an
+  enable); OpenSTA has no set_disable_clock_gating_check.
