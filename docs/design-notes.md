@@ -460,3 +460,11 @@ The flow is flow/flow.sh (bench flow, make flow); figures here are from its runs
   g_lr | ~RST_N), so OpenSTA inferred a clock-gating hold check on RST_N: -117 ns. Fix: a false path
   from RST_N through that gate in flow/ctrl.sdc, with the reason (an asynchronous reset, not an
   enable); OpenSTA has no set_disable_clock_gating_check.
+- Where the flow stands (signoff sim -j 1 --out build/f_run signoff/nova_hush.toml flow --corner tt,
+  commit 82ca65d, 2026-12-21, 193 s on 2 cores, ORFS 188 s of it): setup slack 7.55 ns at slow and
+  8.89 ns at fast (worst: PM[4] against its 10 ns output budget), hold 0.338 / 0.100 ns (worst:
+  COMP_CLK's own clock path against the output's min 0; flip-flop to flip-flop 0.111 ns at fast),
+  no slew, capacitance or fanout violation, no route DRC error, free_ffs 4, routed power 4.31 uW,
+  509 cells (5897 um2) in a core of 8448 um2 and a die of 128.4 x 128.4 um (docs/ctrl_layout.png,
+  make ctrl-png from this run's GDS); the routed netlist's outputs equal the synthesised one's at all
+  23058 samples of the power stimulus. Not run: KLayout DRC and LVS of the GDS.
