@@ -89,10 +89,9 @@ def fit(y, cols):
     return coef, float(np.sqrt(np.mean(res ** 2)))
 
 
-def run():
-    d = ro.run_dir()
-    vdd, vref = ro.env_float("SIGNOFF_VDD"), ro.env_float("SIGNOFF_VREF")
-    c = ro.load(os.path.join(d, "wave.txt"))
+def analyse(c, vdd, vref):
+    """Everything the bench reads from one run's table: (figures as (name, value) in print order, and the
+    arrays behind the fit, for benches/coef_plot.py)."""
     t = c["time"]
     top = c["vtp"] - c["vtn"]
     hi = vdd / 2
@@ -197,7 +196,7 @@ def run():
         raise ro.BenchError(f"{pts.size} fit points (at least {MIN_POINTS})")
     g_set1 = pts - 1                                          # the stores the fit reads as u[n-1]
     g_setk = pts - 2                                          # and as u[n-2]
-    (_, gain1, d1), _ = fit(held1[g_set1], [u[g_set1], (u[g_set1] / s_unit) ** 3])
+    (h1, gain1, d1), _ = fit(held1[g_set1], [u[g_set1], (u[g_set1] / s_unit) ** 3])
     (_, gaink, _), _ = fit(heldk[g_setk], [u[g_setk], (u[g_setk] / s_unit) ** 3])
     gain = 0.5 * (gain1 + gaink)
     gain_lin = 0.5 * (float(np.polyfit(u[g_set1], held1[g_set1], 1)[0])
@@ -212,7 +211,7 @@ def run():
         raise ro.BenchError(f"u[n-1] and u[n-2] do not spread apart (correlation {rho:.3f})")
     y = v_p6[pts] - d_units[pts] * s_unit
     cubes = [(x1 / s_unit) ** 3, (x2 / s_unit) ** 3]
-    (c0, a1_f, a2_f, b1, _), rms = fit(y, [x1, x2] + cubes)
+    (c0, a1_f, a2_f, b1, b2), rms = fit(y, [x1, x2] + cubes)
     (_, a1_lin, a2_lin), rms_lin = fit(y, [x1, x2])
     (_, a1_p1, a2_p1, _, _), rms_p1 = fit(v_p1[pts], [x1, x2] + cubes)   # DAC at P1: bottoms on VCM
     (_, k1, k2), rms_sh = fit(y, [held1[pts - 1], heldk[pts - 2]])
@@ -221,49 +220,61 @@ def run():
     vin = float(np.median(c["vinps"] - c["vinns"]))
     k_in = N_DAC * cu / (cs_over_cu * cu)
 
-    ro.emit("coef_err_pct", err)
-    ro.emit("a1_fit", a1_f)
-    ro.emit("a2_fit", a2_f)
-    ro.emit("a1_model", a1_m)
-    ro.emit("a2_model", a2_m)
-    ro.emit("a1_err_pct", 100.0 * (a1_f / a1_m - 1.0))
-    ro.emit("a2_err_pct", 100.0 * (a2_f / a2_m - 1.0))
-    ro.emit("ra_gain", gain)
-    ro.emit("ra_gain_lin", gain_lin)
-    ro.emit("a1_fit_lin", a1_lin)
-    ro.emit("a2_fit_lin", a2_lin)
-    ro.emit("fit_lin_rms_uv", 1e6 * rms_lin)
-    ro.emit("loop_compression_pct", -100.0 * b1 / (a1_f * s_unit))
-    ro.emit("store_compression_pct", -100.0 * d1 / (gain1 * s_unit))
-    ro.emit("ra_gain_cr1", gain1)
-    ro.emit("ra_gain_crk", gaink)
+    fig = []
+    fig.append(("coef_err_pct", err))
+    fig.append(("a1_fit", a1_f))
+    fig.append(("a2_fit", a2_f))
+    fig.append(("a1_model", a1_m))
+    fig.append(("a2_model", a2_m))
+    fig.append(("a1_err_pct", 100.0 * (a1_f / a1_m - 1.0)))
+    fig.append(("a2_err_pct", 100.0 * (a2_f / a2_m - 1.0)))
+    fig.append(("ra_gain", gain))
+    fig.append(("ra_gain_lin", gain_lin))
+    fig.append(("a1_fit_lin", a1_lin))
+    fig.append(("a2_fit_lin", a2_lin))
+    fig.append(("fit_lin_rms_uv", 1e6 * rms_lin))
+    fig.append(("loop_compression_pct", -100.0 * b1 / (a1_f * s_unit)))
+    fig.append(("store_compression_pct", -100.0 * d1 / (gain1 * s_unit)))
+    fig.append(("ra_gain_cr1", gain1))
+    fig.append(("ra_gain_crk", gaink))
     g0 = cs_over_cu / 2.0                                     # C_S / C_LF, C_LF = 2 C_u
-    ro.emit("g0", g0)
-    ro.emit("loop_g", gain / g0)
-    ro.emit("c_p_pf", c_p * 1e12)
-    ro.emit("c_u_pf", cu * 1e12)
-    ro.emit("s_mv", 1e3 * s_unit)
-    ro.emit("s_cal_mv", 1e3 * s_cal)
-    ro.emit("fit_points", pts.size)
-    ro.emit("fit_steps", int(step[pts - 1].sum() + step[pts - 2].sum()))
-    ro.emit("fit_rms_uv", 1e6 * rms)
-    ro.emit("fit_corr", rho)
-    ro.emit("fit_cond", float(np.linalg.cond(np.column_stack([np.ones(pts.size), x1 / s_unit, x2 / s_unit]
-                                                             + cubes))))
-    ro.emit("input_term_mv", 1e3 * c0)
-    ro.emit("input_term_model_mv", -1e3 * k_in * vin)
-    ro.emit("a1_fit_p1", a1_p1)
-    ro.emit("a2_fit_p1", a2_p1)
-    ro.emit("fit_p1_rms_uv", 1e6 * rms_p1)
-    ro.emit("share_k1_ratio", k1 / (N_CR1 / cs_over_cu))
-    ro.emit("share_k2_ratio", -k2 / (N_CRK / cs_over_cu))
-    ro.emit("share_rms_uv", 1e6 * rms_sh)
-    ro.emit("step_jump_uv", 1e6 * float(np.max(np.abs(kick_step))))
-    ro.emit("s_p6_rise_mv", 1e3 * s_p6r)
-    ro.emit("steps", n_steps)
-    ro.emit("conversions", n_conv)
-    ro.emit("trim", ro.trim_code(c, t[-1], vdd))
-    ro.emit("cal_fail", float(ro.at(t, c["calfail"], t[-1])[0] > 0.5))
+    fig.append(("g0", g0))
+    fig.append(("loop_g", gain / g0))
+    fig.append(("c_p_pf", c_p * 1e12))
+    fig.append(("c_u_pf", cu * 1e12))
+    fig.append(("s_mv", 1e3 * s_unit))
+    fig.append(("s_cal_mv", 1e3 * s_cal))
+    fig.append(("fit_points", pts.size))
+    fig.append(("fit_steps", int(step[pts - 1].sum() + step[pts - 2].sum())))
+    fig.append(("fit_rms_uv", 1e6 * rms))
+    fig.append(("fit_corr", rho))
+    fig.append(("fit_cond", float(np.linalg.cond(np.column_stack([np.ones(pts.size), x1 / s_unit, x2 / s_unit]
+                                                             + cubes)))))
+    fig.append(("input_term_mv", 1e3 * c0))
+    fig.append(("input_term_model_mv", -1e3 * k_in * vin))
+    fig.append(("a1_fit_p1", a1_p1))
+    fig.append(("a2_fit_p1", a2_p1))
+    fig.append(("fit_p1_rms_uv", 1e6 * rms_p1))
+    fig.append(("share_k1_ratio", k1 / (N_CR1 / cs_over_cu)))
+    fig.append(("share_k2_ratio", -k2 / (N_CRK / cs_over_cu)))
+    fig.append(("share_rms_uv", 1e6 * rms_sh))
+    fig.append(("step_jump_uv", 1e6 * float(np.max(np.abs(kick_step)))))
+    fig.append(("s_p6_rise_mv", 1e3 * s_p6r))
+    fig.append(("steps", n_steps))
+    fig.append(("conversions", n_conv))
+    fig.append(("trim", ro.trim_code(c, t[-1], vdd)))
+    fig.append(("cal_fail", float(ro.at(t, c["calfail"], t[-1])[0] > 0.5)))
+    arrays = dict(u=u, y=y, pts=pts, s=s_unit, held1=held1, c0=c0, a1=a1_f, a2=a2_f, b=(b1, b2),
+                  a1_model=a1_m, a2_model=a2_m, gain1=gain1, d1=d1, h1=h1, g_set1=g_set1, step=step)
+    return fig, arrays
+
+
+def run():
+    d = ro.run_dir()
+    vdd, vref = ro.env_float("SIGNOFF_VDD"), ro.env_float("SIGNOFF_VREF")
+    fig, _ = analyse(ro.load(os.path.join(d, "wave.txt")), vdd, vref)
+    for name, value in fig:
+        ro.emit(name, value)
 
 
 if __name__ == "__main__":
