@@ -11,7 +11,7 @@ nova-hush coef: loop-filter coefficients from node voltages around the CDAC code
 * 30 whole conversions: normal conversions 12..29 give 18 fit points (conversion 11 shares Cr3 from its
 * reset state), and both steps' residues enter the fit as u[n-1] and as u[n-2]; the run ends in
 * conversion 30, after the last word has reached DOUT. On a first run of 36 conversions (tt, ss_cold) the
-* fitted coefficients and the comparison moved by at most 0.1 % when cut after 28 to 36.
+* fitted coefficients moved by at most 0.1 % when cut after 28 to 36 (0.13 % at 26, tt).
 .include benches/converter.inc
 .param vin = 0.03
 .param tck = 244.140625n

@@ -22,8 +22,8 @@ calibration store, whose Cr1 and Cr2 conversions 11 and 12 share):
          intercept c; the intercept is printed beside the model's -k vin as a check, not used.
   Compression: the residue amplifier's gain falls with the residue (about 3 % at +-s, and the code
   steps leave residues up to +-2 s, where a cubic loses four times that), so a straight line through
-  the points depends on how the residues of the run happen to fall (over the same run, cut after 28 to
-  36 conversions, a1 moved by 2.5 % and the comparison by 0.5 %). The coefficients are the loop's
+  the points depends on how the residues of the run happen to fall (the same run cut after 24 to 36
+  conversions: a1 moved by 2.4 % and the comparison by 0.5 %). The coefficients are the loop's
   linear (small-signal) terms, with the compression fitted beside them as one cubic term a residue:
       y[n] = c + a1 u[n-1] + a2 u[n-2] + b1 (u[n-1]/s)^3 + b2 (u[n-2]/s)^3,
   which leaves about 20 uV rms against 0.9 mV for the straight line (tt). The code steps (normal
@@ -32,8 +32,10 @@ calibration store, whose Cr1 and Cr2 conversions 11 and 12 share):
 
 Model (the prediction at this corner).
   s      the half-LSB unit's step at P6 rise of normal, non-step conversions: the top-plate difference
-         117 ns after the rise less 5 ns before it, s = (mean over d5 = 1 - mean over d5 = 0) / 2 (a
-         constant part, as the comparator's reset kick, falls out). C_S / C_u = (VREFP - VCM) / s, and
+         5 ns before P6 fall less 5 ns before the last decision (P5 fall), with the comparator in reset
+         at both ends (while it decides, its input capacitance moves the top plates by about -0.5 % of
+         their voltage), s = (mean over d5 = 1 - mean over d5 = 0) / 2 (a constant part falls out).
+         C_S / C_u = (VREFP - VCM) / s, and
          C_p = C_S - 22 C_u by model.charge_sharing.c_p_from_step: measured, not read from the capacitor
          list. C_u itself (only the unit of the printed C_p) comes from one unit cap_cmim beside the
          converter, driven by a ramp.
@@ -47,12 +49,13 @@ Model (the prediction at this corner).
 
 coef_err_pct = max(|a1_fit / a1_model - 1|, |a2_fit / a2_model - 1|) x 100.
 
-Diagnostics beside it: the straight-line fit and G (a1_fit_lin, a2_fit_lin, ra_gain_lin), the same
-fit on the top plates 10 ns before the first decision (P1 fall, a1_fit_p1, a2_fit_p1), the share alone (y on the voltages held on Cr1 and Cr_k: share_k1_ratio and
-share_k2_ratio against Cr1 / C_S and Cr_k / C_S from the measured step; the share is linear: about 10 uV
-rms), the largest differential jump of a step conversion at P6 (zero but for the unit's mismatch),
-s from the calibration stores (as the cal bench reads them, in P7) and s read across P6 rise alone
-(s_p6_rise_mv, which takes in the comparator's change of input capacitance at its last decision).
+Diagnostics beside it: the straight-line fit and G (a1_fit_lin, a2_fit_lin, ra_gain_lin); the same
+fit on the top plates 10 ns before the first decision (P1 fall, a1_fit_p1, a2_fit_p1); the share alone
+(y on the voltages held on Cr1 and Cr_k: share_k1_ratio and share_k2_ratio against Cr1 / C_S and
+Cr_k / C_S from the measured step; the share is linear, 7 to 64 uV rms over the corners); the largest
+differential jump of a step conversion across P6 (about zero: both half-LSB units move); s from the
+calibration stores (as the cal bench reads them, in P7) and s read across P6 rise alone (s_p6_rise_mv,
+which takes in the comparator's change of input capacitance at its last decision).
 """
 import os
 import sys

@@ -417,3 +417,47 @@ each block's list. Figures name the bench and corner that showed them.
   on cells/ra.spice: 0.95 pF with ng=60, 1.62 pF with the fingers as m=60), so part of the gap between the
   schematic's and the drawn core's trims at tt (16 against 12) is this modelling choice of the kit, not
   the layout; which of the two forms is nearer silicon is not known here.
+
+## Coefficient bench
+
+Runs: `signoff sim -j 1 --out build/c2_C signoff/nova_hush.toml coef --corner C` (nominal devices, drawn
+core extracted), 2026-12-21, commits 56a30d7 (tt, ff_hot) and 7259ae9 (ss_cold; same figures from
+either commit's post script); the first-try figures below are from a 36-conversion run of the same deck
+at tt and ss_cold, read again by hand with each version of benches/coef_post.py.
+
+- The half-LSB unit's step, read from just before P6 rise to P6 fall (as benches/untrimmed_post.py
+  reads it), came out 0.5 % small: 21.755 mV against 21.868 mV at tt. Cause: the comparator's input
+  capacitance is larger while it decides, so the top plates move by about -0.49 % of their voltage at
+  each decision and return at the next rise; the window took in the return after the last decision
+  (0.05 to 0.21 mV against the step). The model's coefficients came out 0.5 % low, and the fit with the
+  DAC term taken out sat 0.6 % off the fit at P1, where there is no DAC term. Fix: the step is read from
+  5 ns before the last decision (P5 fall), with the comparator in reset at both ends: 21.868 mV within
+  0.002 mV over 18 conversions, 0.5 uV in the step conversions, and the fitted input term within 0.01 %
+  of -k vin at tt. The untrimmed bench's s_unit and G0 are still read across P6 rise. The cal bench's
+  s (from the probe stores, in P7) reads 0.7 % (tt) to 1.9 % (ss_cold) above this step.
+- A straight-line fit through the residues depended on the run. The residue amplifier compresses
+  2.6 / 4.0 / 4.2 % at +-s (tt / ss_cold / ff_hot, measured here), and the code steps leave residues up
+  to +-2 s. The line left 0.9 mV rms at tt and 2.1 mV at ss_cold. When the same runs were cut after
+  24 to 36 conversions, G moved from 10.96 to 11.23, a1 by 2.4 % and the comparison by 0.5 % (tt and
+  ss_cold). Fix: the linear terms, with one cubic term for each residue, in both the loop fit and the
+  stored gain. The rms is 23 / 59 / 99 uV, the coefficients move less than 0.03 % over cuts of 28 to
+  36 at tt (0.13 % at 26) and 0.1 % at ss_cold, and the loop's compression equals the store's
+  (2.67 / 2.65 % at tt).
+- G read 10 ns before the store ends (as readout.fitted_store_gains reads it) is about 1 % under the
+  charge that is shared: the store is still rising there (9.3 x u 100 ns before its end, 11.09 x at
+  10 ns, 11.20 x held; no droop afterwards, tt). The bench reads the held value 5 ns before each share.
+- The row is missed at every corner: coef_err_pct 2.22 % (tt), 2.25 % (ss_cold), 2.69 % (ff_hot), with
+  both coefficients about equally high. Cause: the share itself is 2.2 / 2.0 / 2.5 % stronger than
+  Cr / C_S at the measured C_S, for Cr1 and Cr_k alike. (Fitted on the voltages held on the plates, the
+  share is linear within 7 uV rms.) The reason is that each loop-filter capacitor's outer plates have
+  capacitance of their own to ground. In the drawn lf_caps this is 81 fF on each Cr1 plate and 40 fF on
+  each Cr2/Cr3 plate, 1.56 % of the capacitor at typical cap, -10 % cap at ff_hot making it 1.7 %. The
+  plates' switch junctions add to it (12 um of NMOS on a Cr1 plate, 7 um on a Cr2 plate), and so does
+  their coupling to J. This capacitance takes the stored voltage in P7 and gives its charge to the top
+  plates with the capacitor in P1, so the share term is G (Cr + C_o) / C_S. The model counts C_o only
+  in C_S (it is part of the measured C_p).
+  Check: the same tt run with the six plate-to-substrate capacitances taken out of the extracted lf_caps
+  (build/exp_plate, by hand): share 1.006 / 1.007, C_p 1.12 -> 1.00 pF, coef_err_pct 0.70 %.
+  Not fixed here; nothing was eased. The fix belongs to the model's share terms, Cr + C_o for each
+  pair (C_o from the extraction and the switches, or measured as this bench's share_k ratios). The
+  calibrated loop is not affected: the probe trims g with C_o included.
