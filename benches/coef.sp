@@ -46,10 +46,37 @@ VTR0 trim0 0 0
 VCU cu 0 pwl(0 0.2 0.5u 0.2 1.5u 0.4)
 XCU cu 0 cap_cmim w=29.39u l=29.39u
 
+* The outer plates' own capacitance C_o and the capacitors Cr1, Cr2, Cr3, measured here, not read from the
+* capacitor list: a second lf_caps (the same drawn, extracted block as the converter's) with a second
+* lf_switch, outside the converter, all switches in the hold state (every gate at 0 V), their far terminals
+* (VTP, VTN, OUTP, OUTN, VCMT) on one fixed level, the N plates on another. Each pair's P plate and its
+* joined node J have separate sources. Pair k in its own 0.8 us slot before reset release:
+*   A (0.4 us): P ramps 0.35 -> 0.43 V, J held:         charge into P's source / dV = Cr + C_o
+*   B (0.4 us): P 0.43 -> 0.35 V and J 0.35 -> 0.27 V:  Cr sees no change, charge / dV = C_o
+* Levels as the plates see them in the converter (RA outputs 0.21 .. 0.48 V). C_o is what holds still
+* while the plate moves: the plate's substrate capacitance, the off switches' junctions and overlaps, and
+* the coupling to the other plates (all held here). benches/coef_post.py reads the mean current over the
+* middle 0.2 us of each half slot.
+VLMF lm_f 0 0.3
+VLMO lm_o 0 0.35
+VLM1N lm1n 0 0.35
+VLM2N lm2n 0 0.35
+VLM3N lm3n 0 0.35
+VLM1P lm1p 0 pwl(0 0.35 0.2u 0.35 0.6u 0.43 1.0u 0.35)
+VLM1J lmj1 0 pwl(0 0.35 0.6u 0.35 1.0u 0.27 1.4u 0.35)
+VLM2P lm2p 0 pwl(0 0.35 1.0u 0.35 1.4u 0.43 1.8u 0.35)
+VLM2J lmj2 0 pwl(0 0.35 1.4u 0.35 1.8u 0.27 2.2u 0.35)
+VLM3P lm3p 0 pwl(0 0.35 1.8u 0.35 2.2u 0.43 2.6u 0.35)
+VLM3J lmj3 0 pwl(0 0.35 2.2u 0.35 2.6u 0.27 2.9u 0.35)
+XLMC lm1p lm1n lmj1 lm2p lm2n lmj2 lm3p lm3n lmj3 lf_caps
+XLMS lm_f lm_f lm_o lm_o lm1p lm1n lmj1 lm2p lm2n lmj2 lm3p lm3n lmj3
++ 0 0 0 0 0 0 0 0 0 0 lm_f vdda 0 lf_switch
+
 .options method=gear abstol=1e-10 chgtol=1e-13 cshunt=1e-16
 .save v(vtp) v(vtn) v(rstn) v(c_sto1) v(c_sto2) v(c_sto3) v(c_sh1) v(c_sh2x) v(c_sh3x) v(c_pd) v(c_nd)
 + v(dvalid) v(caldone) v(calfail) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(vinps) v(vinns) i(vcu)
++ i(vlm1p) i(vlm2p) i(vlm3p)
 + v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n) v(xdut.c3p) v(xdut.c3n)
 .tran 20n {t_stop}
 .control
@@ -60,6 +87,7 @@ option numdgt=7
 wrdata wave.txt v(vtp) v(vtn) v(rstn) v(c_sto1) v(c_sto2) v(c_sto3) v(c_sh1) v(c_sh2x) v(c_sh3x) v(c_pd) v(c_nd)
 + v(dvalid) v(caldone) v(calfail) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(c_t4) v(c_t3) v(c_t2) v(c_t1) v(c_t0) v(vinps) v(vinns) i(vcu)
++ i(vlm1p) i(vlm2p) i(vlm3p)
 + v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n) v(xdut.c3p) v(xdut.c3n)
 .endc
 .end

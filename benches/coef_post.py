@@ -4,7 +4,7 @@ The model (model/charge_sharing.py; architecture, section "Loop") says that afte
 plates hold
 
     v[n] = k (DAC[n] - vin) + a1 u[n-1] + a2 u[n-2],   k = C_DAC / C_S,
-    a1 = G Cr1 / C_S,  a2 = -G Cr_k / C_S,  C_S = C_DAC + Cr1 + Cr_k + C_p,
+    a1 = G (Cr1 + C_o1) / C_S,  a2 = -G (Cr_k + C_ok) / C_S,  C_S = C_DAC + Cr1 + Cr_k + C_p,
 
 with u[n] the top-plate residue at the end of conversion n (what the residue amplifier stores) and the
 differential voltages read straight from the nodes (VTP - VTN). Everything below is read from this run.
@@ -45,14 +45,23 @@ Model (the prediction at this corner).
          fit reads as u[n-1] and u[n-2]; the model has one G for both (one residue amplifier stores both
          at once), G = (G1 + Gk) / 2. Its compression at +-s, -d / (G1 s), is printed beside the loop's,
          -b1 / (a1 s).
-  a1_model, a2_model = model.charge_sharing.coefficients(G, 16 C_u, 4 C_u, 2 C_u, C_p).
+  Cr, C_o the loop-filter capacitors and their outer plates' own capacitance (model/charge_sharing.py):
+         measured on a second lf_caps with its lf_switch in the hold state, outside the converter. Each
+         pair's P plate is ramped once with its joined node J held (the charge into the plate's source
+         over the ramp gives Cr + C_o) and once with J ramped alike (Cr sees no change: C_o). Cr1, C_o1
+         from pair 1; Cr_k, C_ok the mean of pairs 2 and 3 (the fit's u[n-2] comes from both).
+         C_p = C_S - 16 C_u - Cr1 - Cr_k (it contains C_o1 + C_ok, as the step sees them).
+  a1_model, a2_model = model.charge_sharing.coefficients(G, 16 C_u, Cr1, Cr_k, C_p, C_o1, C_ok)
+                     = (G (Cr1 + C_o1) / C_S, -G (Cr_k + C_ok) / C_S).
 
 coef_err_pct = max(|a1_fit / a1_model - 1|, |a2_fit / a2_model - 1|) x 100.
 
 Diagnostics beside it: the straight-line fit and G (a1_fit_lin, a2_fit_lin, ra_gain_lin); the same
 fit on the top plates 10 ns before the first decision (P1 fall, a1_fit_p1, a2_fit_p1); the share alone
 (y on the voltages held on Cr1 and Cr_k: share_k1_ratio and share_k2_ratio against Cr1 / C_S and
-Cr_k / C_S from the measured step; the share is linear, 7 to 64 uV rms over the corners); the largest
+Cr_k / C_S at the nominal 4 C_u and 2 C_u, share_k1_ratio_co and share_k2_ratio_co against
+(Cr1 + C_o1) / C_S and (Cr_k + C_ok) / C_S as measured; the share is linear, 7 to 64 uV rms over the
+corners); the largest
 differential jump of a step conversion across P6 (about zero: both half-LSB units move); s from the
 calibration stores (as the cal bench reads them, in P7) and s read across P6 rise alone (s_p6_rise_mv,
 which takes in the comparator's change of input capacitance at its last decision).
@@ -72,6 +81,11 @@ CU_SLEW = 0.2e6            # V/s, the deck's ramp on the unit capacitor
 N_DAC, N_CR1, N_CRK = 16, 4, 2
 FIRST_NORMAL = 11          # conversions 0..10 calibrate (docs/interfaces.md)
 MIN_POINTS = 12
+# the deck's outer-plate slots: pair k's P plate ramps from LM_START[k] for 0.4 us with J held (A), then
+# back for 0.4 us with J ramped alike (B); the mean current is read over the middle 0.2 us of each
+LM_START = {1: 0.2e-6, 2: 1.0e-6, 3: 1.8e-6}
+LM_SLEW = 0.2e6            # V/s, A rising, B falling
+LM_HALF = 0.4e-6
 
 
 def unit_capacitance(c):
@@ -83,6 +97,29 @@ def unit_capacitance(c):
     if sel.sum() < 2:
         raise ro.BenchError("too few points on the unit capacitor's ramp")
     return float(-np.median(i[sel]) / CU_SLEW)
+
+
+def ramp_capacitance(c, name, t0, t1, slew):
+    """Charge into a source over [t0, t1] while it ramps at slew, over the voltage it moved: C (F)."""
+    t, i = c["time"], c.get(name)
+    if i is None:
+        raise ro.BenchError(f"the current {name} is not in wave.txt")
+    if t[0] > t0 or t[-1] < t1 or ((t > t0) & (t < t1)).sum() < 2:
+        raise ro.BenchError(f"too few points on {name}'s ramp")
+    tt = np.linspace(t0, t1, 401)
+    return float(-np.trapezoid(np.interp(tt, t, i), tt) / (slew * (t1 - t0)))
+
+
+def outer_plates(c):
+    """{k: (Cr_k, C_ok)} per side from the deck's second lf_caps: slot A gives Cr + C_o, slot B C_o."""
+    out = {}
+    for k, t0 in LM_START.items():
+        a = ramp_capacitance(c, f"i_vlm{k}p", t0 + 0.25 * LM_HALF, t0 + 0.75 * LM_HALF, LM_SLEW)
+        b = ramp_capacitance(c, f"i_vlm{k}p", t0 + 1.25 * LM_HALF, t0 + 1.75 * LM_HALF, -LM_SLEW)
+        if not (0.0 < b < 0.2 * a):
+            raise ro.BenchError(f"pair {k}: Cr + C_o = {a * 1e12:.4g} pF, C_o = {b * 1e15:.4g} fF: not read")
+        out[k] = (a - b, b)
+    return out
 
 
 def fit(y, cols):
@@ -175,7 +212,15 @@ def analyse(c, vdd, vref):
     cu = unit_capacitance(c)
     v_step = vref - VCM
     cs_over_cu = v_step / s_unit
-    c_p = cs.c_p_from_step(cu, v_step, s_unit, N_DAC * cu, N_CR1 * cu, N_CRK * cu)
+    plates = outer_plates(c)
+    cr1, c_o1 = plates[1]
+    cr_k = 0.5 * (plates[2][0] + plates[3][0])
+    c_ok = 0.5 * (plates[2][1] + plates[3][1])
+    for k, (cr, nom) in ((1, (cr1, N_CR1)), (2, (plates[2][0], N_CRK)), (3, (plates[3][0], N_CRK))):
+        if abs(cr / (nom * cu) - 1.0) > 0.1:
+            raise ro.BenchError(f"Cr{k} measured {cr * 1e12:.4g} pF against {nom} C_u = {nom * cu * 1e12:.4g} pF")
+    c_p = cs.c_p_from_step(cu, v_step, s_unit, N_DAC * cu, cr1, cr_k)
+    c_s_f = cs_over_cu * cu
 
     # the stored-to-residue ratio, over the stores the fit reads (conversions 10 .. n_conv - 2)
     v1 = c["xdut.c1p"] - c["xdut.c1n"]
@@ -205,7 +250,8 @@ def analyse(c, vdd, vref):
     gain_lin = 0.5 * (float(np.polyfit(u[g_set1], held1[g_set1], 1)[0])
                       + float(np.polyfit(u[g_setk], heldk[g_setk], 1)[0]))
 
-    a1_m, a2_m = cs.coefficients(gain, N_DAC * cu, N_CR1 * cu, N_CRK * cu, c_p)
+    a1_m, a2_m = cs.coefficients(gain, N_DAC * cu, cr1, cr_k, c_p, c_o1, c_ok)
+    a1_m0, a2_m0 = cs.coefficients(gain, N_DAC * cu, cr1, cr_k, c_p)       # without C_o, for comparison
 
     # the fit
     x1, x2 = u[pts - 1], u[pts - 2]
@@ -231,6 +277,16 @@ def analyse(c, vdd, vref):
     fig.append(("a2_model", a2_m))
     fig.append(("a1_err_pct", 100.0 * (a1_f / a1_m - 1.0)))
     fig.append(("a2_err_pct", 100.0 * (a2_f / a2_m - 1.0)))
+    fig.append(("c_o1_ff", c_o1 * 1e15))
+    fig.append(("c_ok_ff", c_ok * 1e15))
+    fig.append(("cr1_pf", cr1 * 1e12))
+    fig.append(("crk_pf", cr_k * 1e12))
+    fig.append(("c_o2_ff", plates[2][1] * 1e15))
+    fig.append(("c_o3_ff", plates[3][1] * 1e15))
+    fig.append(("cr2_pf", plates[2][0] * 1e12))
+    fig.append(("cr3_pf", plates[3][0] * 1e12))
+    fig.append(("a1_err_no_co_pct", 100.0 * (a1_f / a1_m0 - 1.0)))
+    fig.append(("a2_err_no_co_pct", 100.0 * (a2_f / a2_m0 - 1.0)))
     fig.append(("ra_gain", gain))
     fig.append(("ra_gain_lin", gain_lin))
     fig.append(("a1_fit_lin", a1_lin))
@@ -260,6 +316,8 @@ def analyse(c, vdd, vref):
     fig.append(("fit_p1_rms_uv", 1e6 * rms_p1))
     fig.append(("share_k1_ratio", k1 / (N_CR1 / cs_over_cu)))
     fig.append(("share_k2_ratio", -k2 / (N_CRK / cs_over_cu)))
+    fig.append(("share_k1_ratio_co", k1 / ((cr1 + c_o1) / c_s_f)))
+    fig.append(("share_k2_ratio_co", -k2 / ((cr_k + c_ok) / c_s_f)))
     fig.append(("share_rms_uv", 1e6 * rms_sh))
     fig.append(("step_jump_uv", 1e6 * float(np.max(np.abs(kick_step)))))
     fig.append(("s_p6_rise_mv", 1e3 * s_p6r))
