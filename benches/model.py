@@ -6,6 +6,14 @@ Transistor runs (this corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, nominal dev
           comparator on the top plates: the half-LSB unit's step s at the top plates gives
           C_S = Cu (VREFP - VCM) / s and G0 = C_S / C_LF = (VREFP - VCM) / (2 s); Cu from an AC run of one
           unit, C_p = C_S - 22 Cu (charge_sharing.c_p_from_step). Not read from the capacitor list.
+          In the same deck, a second lf_caps with its lf_switch held (every gate at 0 V, far terminals on
+          fixed levels), as benches/coef.sp measures them: AC runs at 1 MHz drive one pair's P plate with
+          its joined node J held (Cr + C_o) and with J driven alike (C_o, the outer plate's own
+          capacitance, which is charged with the capacitor in the store and shared with it). The share
+          terms are G (Cr + C_o) / C_S (model/charge_sharing.py), so the trim search aims at the loop
+          as it shares: G0 = C_S / (C_LF + C_o1 - C_ok), the loop's gain at DC
+          G ((Cr1 + C_o1) - (Cr_k + C_ok)) / C_S = 1 at nominal Cr1 = 2 C_LF, Cr_k = C_LF; the
+          capacitors alone give C_S / C_LF (g0_caps).
   store   the RA (ra, ra_trim, ra_bias) storing a top-plate residue into lf_caps through lf_switch, as
           benches/ra_store.sp does: gain at +-s = (d(+s) - (d(-s)_before + d(-s)_after)/2) / 2 s.
           Trim search: bisection on the monotonic gain, then the code whose gain is nearest G0 and both
@@ -109,6 +117,17 @@ def spice(d, name, text, need):
 
 
 # ---- cs: the half-LSB unit's step at the top plates, and one unit's capacitance -------------------
+def lm_ac():
+    """The control lines that read Cr + C_o (lm_ak) and C_o (lm_bk) of pair k, one AC run each."""
+    out = []
+    for k in (1, 2, 3):
+        for src, name in ((f"VLP{k}", f"lm_a{k}"), (f"VLJ{k}", f"lm_b{k}")):
+            out += [f"alter @{src}[acmag] = 1", "ac lin 1 1e6 1e6",
+                    f"let x = real(imag(-i(VLP{k}))/(2*pi*1e6))", f'echo "{name} = $&x"']
+        out += [f"alter @VLP{k}[acmag] = 0", f"alter @VLJ{k}[acmag] = 0"]
+    return "\n".join(out)
+
+
 def deck_cs(vdd):
     return head("model bench: C_S from the half-LSB unit's step") + f"""
 VDDA vdda 0 {vdd}
@@ -137,12 +156,28 @@ XCMP vtn vtp lo cout coutb vb vdda 0 comp
 * one unit alone, drawn as the cells draw it
 VU u 0 dc 0 ac 1
 XU u 0 cap_cmim w=29.39u l=29.39u
+* a second lf_caps with its lf_switch held (all gates at 0 V), for Cr and the outer plates' own C_o
+VLMF lm_f 0 {VCMT}
+VLMO lm_o 0 0.35
+VLM1N lm1n 0 0.35
+VLM2N lm2n 0 0.35
+VLM3N lm3n 0 0.35
+VLP1 lm1p 0 dc 0.35 ac 0
+VLP2 lm2p 0 dc 0.35 ac 0
+VLP3 lm3p 0 dc 0.35 ac 0
+VLJ1 lmj1 0 dc 0.35 ac 0
+VLJ2 lmj2 0 dc 0.35 ac 0
+VLJ3 lmj3 0 dc 0.35 ac 0
+XLMC lm1p lm1n lmj1 lm2p lm2n lmj2 lm3p lm3n lmj3 lf_caps
+XLMS lm_f lm_f lm_o lm_o lm1p lm1n lmj1 lm2p lm2n lmj2 lm3p lm3n lmj3 lo lo lo lo lo lo lo lo lo lo
++ lm_f vdda 0 lf_switch
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 ac lin 1 1e6 1e6
 let x = real(imag(-i(VU))/(2*pi*1e6))
 set cu = "$&x"
+{lm_ac()}
 save vtp vtn
 tran 0.2n 800n 0 1n
 let dtp = v(vtp) - v(vtn)
@@ -363,12 +398,20 @@ def run():
     spiceinit(d)
 
     # 1. C_S, G0, C_p
-    f = spice(d, "cs", deck_cs(vdd), ["s_step", "cu"])
+    f = spice(d, "cs", deck_cs(vdd), ["s_step", "cu"] + [f"lm_{x}{k}" for k in (1, 2, 3) for x in "ab"])
     s, cu = f["s_step"], f["cu"]
     v_step = vref - VCM
     c_s = chs.c_s_from_step(cu, v_step, s)
     c_p = chs.c_p_from_step(cu, v_step, s, 16 * cu, 4 * cu, 2 * cu)
-    g0 = chs.g0(16 * cu, 2 * cu, c_p)
+    g0_caps = chs.g0(16 * cu, 2 * cu, c_p)
+    # the outer plates' own capacitance (per side; C_p contains it) and the capacitors themselves
+    cr_m = {k: f[f"lm_a{k}"] - f[f"lm_b{k}"] for k in (1, 2, 3)}
+    c_o1 = f["lm_b1"]
+    c_ok = 0.5 * (f["lm_b2"] + f["lm_b3"])
+    for k, nom in ((1, 4), (2, 2), (3, 2)):
+        if not (0.0 < f[f"lm_b{k}"] < 0.2 * f[f"lm_a{k}"]) or abs(cr_m[k] / (nom * cu) - 1.0) > 0.1:
+            raise ro.BenchError(f"pair {k}: Cr + C_o = {f[f'lm_a{k}']:.4g} F, C_o = {f[f'lm_b{k}']:.4g} F: not read")
+    g0 = c_s / (2 * cu + c_o1 - c_ok)          # the share as it is: G ((Cr1 + C_o1) - (Cr_k + C_ok)) / C_S = 1
 
     # 2. comparator offset (top-plate difference at which it flips: INP = VTN, INN = VTP)
     f = spice(d, "comp", deck_comp(vdd), ["offset_mv"])
@@ -395,8 +438,9 @@ def run():
         st.at(c)
 
     def fit_err(g):
-        """The loop's gain at DC, (2 G1 - G2) / G0 with the fitted gains, less 1."""
-        return ra_code.scaled(g).fitted_gain() * (2.0 - k2) / g0 - 1.0
+        """The loop's gain at DC, G1 ((Cr1 + C_o1) - (G2 / G1) (Cr_k + C_ok)) / C_S with the fitted gains,
+        less 1 ((2 G1 - G2) / G0 at C_o = 0)."""
+        return ra_code.scaled(g).fitted_gain() * ((4 * cu + c_o1) - k2 * (2 * cu + c_ok)) / c_s - 1.0
     worst = max(neighbours, key=lambda c: abs(fit_err(st.at(c))))
     ra_worst = ra_code.scaled(st.at(worst))
     ra_worst_k = ra_code.scaled(st.at(worst) * k2)
@@ -425,7 +469,7 @@ def run():
     b = sp.tone_bin(n, FIN)
     x = sp.sine(n, b, amp)
     p_tone = sp.tone_power(amp, n, b)
-    nom = loop.Caps.nominal(cu, c_p)
+    nom = loop.Caps.nominal(cu, c_p, c_o1=c_o1, c_ok=c_ok)
     ideal_w = qz.ideal_weights(vref)
 
     def one(ra, caps=nom, weights=ideal_w, v_os=0.0, nse=None, h=None, ra_k=None):
@@ -441,7 +485,7 @@ def run():
     t0 = time.time()
     units = cm.draw_units(CU_DRAWN, DRAWS, SEED_DAC)
     lf = cm.draw_lf(CU_DRAWN, DRAWS, SEED_DAC)
-    caps = loop.Caps.drawn(cu, c_p, units, lf)
+    caps = loop.Caps.drawn(cu, c_p, units, lf, c_o1, c_ok)
     weights = cm.dac_weights(units * (16.0 / units.sum(axis=2, keepdims=True)), vref)
     w, e, sndr = one(ra_worst, caps, weights, v_os_comp, noise, hd2, ra_worst_k)
     hd = sp.harmonics_dbc(e, amp, b)
@@ -456,9 +500,9 @@ def run():
 
     # in-band noise lines (analytic, from the spectra and variances above)
     f_lo = sp.DC_BINS * sp.FS / n
-    w1, wk = 4 * cu / (16 * cu), 2 * cu / (16 * cu)
-    a1 = chs.coefficients(ra_worst.fitted_gain(), 16 * cu, 4 * cu, 2 * cu, c_p)[0]
-    a2 = chs.coefficients(ra_worst_k.fitted_gain(), 16 * cu, 4 * cu, 2 * cu, c_p)[1]
+    w1, wk = (4 * cu + c_o1) / (16 * cu), (2 * cu + c_ok) / (16 * cu)
+    a1 = chs.coefficients(ra_worst.fitted_gain(), 16 * cu, 4 * cu, 2 * cu, c_p, c_o1, c_ok)[0]
+    a2 = chs.coefficients(ra_worst_k.fitted_gain(), 16 * cu, 4 * cu, 2 * cu, c_p, c_o1, c_ok)[1]
     k_in = c_s / (16 * cu)                     # top-plate volts to input volts
     p_samp = nz.white_inband_power(noise.samp_var, sp.FS, sp.BAND, f_lo)
     p_det = nz.white_inband_power(noise.det_var * k_in ** 2, sp.FS, sp.BAND, f_lo, (a1 + a2) ** 2)
@@ -496,6 +540,11 @@ def run():
     ro.emit("c_s_pf", 1e12 * c_s)
     ro.emit("c_p_pf", 1e12 * c_p)
     ro.emit("g0", g0)
+    ro.emit("g0_caps", g0_caps)
+    ro.emit("c_o1_ff", 1e15 * c_o1)
+    ro.emit("c_ok_ff", 1e15 * c_ok)
+    ro.emit("cr1_pf", 1e12 * cr_m[1])
+    ro.emit("crk_pf", 1e12 * 0.5 * (cr_m[2] + cr_m[3]))
     ro.emit("trim_code", code)
     ro.emit("worst_code", worst)
     ro.emit("g_code", st.at(code))

@@ -5,7 +5,7 @@ capacitor that holds the store of conversion n - 2 (crossed):
 
     x_in[n]  = x[n] + k2 x[n]^2 + n_samp[n]                          even-order term (F7, default off), sampling kT/C
     C_S[n]   = C_DAC + Cr1 + Cr_p + C_p                              charge_sharing.c_s
-    x_eff[n] = x_in[n] + (Cr1 V1 - Cr_p V_p) / C_DAC                 the shared loop filter
+    x_eff[n] = x_in[n] + ((Cr1 + C_o1) V1 - (Cr_p + C_ok) V_p) / C_DAC   the shared loop filter
     w[n], D  = SAR(x_eff[n] + V_c C_S / C_DAC) over the drawn DAC   quantizer.sar, comparator offset V_c
     u[n]     = (C_DAC / C_S)(x_eff[n] - D) + n_det[n]                top-plate residue, detach kT/C
     V1 <- f1(u[n]) + n_store[n] + n_1[n]                             residue_amp: gain, compression, clip, offset
@@ -16,6 +16,9 @@ gain (G2/G1 from the bench's store runs). With f(u) = G u and nominal capacitors
 (a1, a2) = charge_sharing.coefficients(G, C_DAC, Cr1, Cr_k, C_p) = (2 g, -g), g = G / G0: the NTF
 1 - g (2 z^-1 - z^-2). The words stand for (w - 15.5) LSB; the DAC's error at the chosen word,
 (w - 15.5) LSB - D, is not shaped (cdac_mismatch).
+C_o1, C_ok: the outer plates' own capacitance (charge_sharing.coefficients): charged to the stored voltage
+with their capacitor and shared with it, so each share term is (Cr + C_o); they are already part of C_p
+(measured from the step), so C_S does not change. Default 0: the share of Cr alone.
 """
 from dataclasses import dataclass
 
@@ -34,18 +37,20 @@ class Caps:
     cr1: np.ndarray
     crk: np.ndarray          # (draws, 2): Cr2 (even conversions' stores), Cr3 (odd)
     c_p: float
+    c_o1: float = 0.0        # Cr1's outer plate's own capacitance (measured; part of c_p)
+    c_ok: float = 0.0        # Cr2's and Cr3's
 
     @classmethod
-    def nominal(cls, cu, c_p, draws=1):
+    def nominal(cls, cu, c_p, draws=1, c_o1=0.0, c_ok=0.0):
         one = np.ones(draws)
-        return cls(16 * cu * one, 4 * cu * one, 2 * cu * np.ones((draws, 2)), c_p)
+        return cls(16 * cu * one, 4 * cu * one, 2 * cu * np.ones((draws, 2)), c_p, c_o1, c_ok)
 
     @classmethod
-    def drawn(cls, cu, c_p, dac_units, lf_units):
+    def drawn(cls, cu, c_p, dac_units, lf_units, c_o1=0.0, c_ok=0.0):
         """From cdac_mismatch.draw_units / draw_lf (units of the nominal Cu, shape (draws, side, .))."""
         c_dac = cu * dac_units.sum(axis=2).mean(axis=1)
         lf = cu * lf_units.mean(axis=1)
-        return cls(c_dac, lf[:, 0], lf[:, 1:3], c_p)
+        return cls(c_dac, lf[:, 0], lf[:, 1:3], c_p, c_o1, c_ok)
 
 
 @dataclass
@@ -90,7 +95,8 @@ def run(x, weights, caps, ra, vref, v_os_comp=0.0, noise=None, seed=0, hd2_dbc=N
     err = np.zeros((draws, n))
     for i in range(n):
         p = i & 1
-        xe = x_in[i] + n_samp[:, i] + (caps.cr1 * v1 - caps.crk[:, p] * vk[:, p]) / caps.c_dac
+        xe = x_in[i] + n_samp[:, i] + ((caps.cr1 + caps.c_o1) * v1
+                                       - (caps.crk[:, p] + caps.c_ok) * vk[:, p]) / caps.c_dac
         w, d = sar(xe, both, h_up, h_dn, k_os[p])
         u = k_top[p] * (xe - d) + n_det[:, i]
         v1 = ra.store(u) + n_com[:, i] + n_1[:, i]
