@@ -544,3 +544,38 @@ at tt and ss_cold, read again by hand with each version of benches/coef_post.py.
   Not fixed here; nothing was eased. The fix belongs to the model's share terms, Cr + C_o for each
   pair (C_o from the extraction and the switches, or measured as this bench's share_k ratios). The
   calibrated loop is not affected: the probe trims g with C_o included.
+- Fixed: the outer plates' own capacitance C_o is in the model's share terms. model/charge_sharing.py:
+  coefficients(G, C_DAC, Cr1, Cr_k, C_p, c_o1=0, c_ok=0) = (G (Cr1 + C_o1) / C_S, -G (Cr_k + C_ok) / C_S),
+  C_S unchanged (the measured C_p holds C_o); the derivation is in its docstring. The coef deck measures
+  Cr and C_o itself on a second lf_caps (the same extracted block) with its lf_switch held (all gates at
+  0 V, far terminals on fixed levels, N plates fixed): each pair's P plate ramped at 0.2 V/us with J held
+  gives Cr + C_o, with J ramped alike C_o. Read before reset release, one pair at a time.
+  Runs: `signoff sim -j 1 --out build/c3_C signoff/nova_hush.toml coef --corner C` (nominal devices,
+  drawn core extracted), 2026-12-21, commit e4af29c; plot docs/coef_fit.png from the same runs.
+
+  | corner  | coef_err_pct | a1 / a2 err % | without C_o % | C_o1 / C_ok fF | Cr1 / Cr_k pF | share ratio with C_o (Cr1, Cr_k) |
+  |---------|--------------|---------------|---------------|----------------|---------------|----------------------------------|
+  | tt      | 0.133        | 0.13 / 0.10   | 2.04 / 2.04   | 99.2 / 50.5    | 5.211 / 2.606 | 1.0008 / 1.0015                  |
+  | ss_cold | 0.326        | -0.01 / 0.33  | 1.73 / 2.10   | 99.3 / 50.6    | 5.729 / 2.864 | 1.0010 / 1.0014                  |
+  | ff_hot  | 0.379        | 0.38 / 0.26   | 2.50 / 2.41   | 99.0 / 50.5    | 4.694 / 2.347 | 1.0023 / 1.0021                  |
+
+  The row is met at the three corners (limit 2 %, not changed). C_o is 1.9 % of Cr at tt, 1.7 % at
+  ss_cold (cap +10 %), 2.1 % at ff_hot (cap -10 %): 81 / 40 fF of the extracted plate-to-substrate
+  capacitance, the rest the held switches' junctions and overlaps and 2.5 fF to the other pairs' plates.
+  The measured Cr contains the 9.8 / 5.2 fF of P-to-J wiring (Cr1 = 4.007 C_u at tt), which is why the
+  "without C_o" figures are 0.2 % below the 2.22 / 2.25 / 2.69 % of the runs at 56a30d7 / 7259ae9. What is
+  left (0.1 to 0.2 % at tt and ss_cold, 0.2 to 0.4 % at ff_hot) was not traced further.
+- The model's loop (model/loop.py) shares (Cr + C_o) V (Caps.c_o1, c_ok, default 0), and the model bench
+  measures C_o in its C_S deck on a held lf_caps and lf_switch, by AC runs at 1 MHz (P driven, J held;
+  P and J driven alike): 98.8 / 50.3 fF at tt, within 0.5 % of the coef bench's ramps. Its trim search
+  now aims at the share as it is, G0 = C_S / (C_LF + C_o1 - C_ok) (the loop's gain at DC
+  G ((Cr1 + C_o1) - (Cr_k + C_ok)) / C_S = 1), 1.7 to 2.0 % under C_S / C_LF (printed as g0_caps).
+  Runs: `signoff sim -j 1 --out build/m_C signoff/nova_hush.toml model --corner C`, 2026-12-21, commit
+  ba9d683. sndr_db 74.73 / 71.44 / 73.26 dB at tt / ss_cold / ff_hot, against 74.24 / 72.56 / 72.82 dB
+  before (the ss_cold figure checked again here with 67f9103's model files: 72.556 dB, trim code 25).
+  The row sndr (>= 70 dB) holds; sndr_stretch (76 dB) was missed before and is missed now. Why ss_cold
+  fell: the target moved 1.7 % down, the search found code 24 (+0.25 %) instead of 25, and the worse
+  neighbour the bench takes (design review F1) is now code 25 at +1.49 % (was 26 at +0.71 %): the loop's
+  fitted gain error of that neighbour is 3.47 % (was 2.72 %, which left C_o out). The trim steps at
+  ss_cold are 0.8 to 1.2 %, so where the target falls between codes moves the worse neighbour by up to a
+  step; nothing in the RA or the trim changed.
