@@ -10,7 +10,7 @@ short transistor runs at the corner.
 | mechanism | file | parameter | from (benches/model.py, this corner, nominal devices) |
 |---|---|---|---|
 | quantization | model/quantizer.py | levels (w - 15.5) LSB, LSB = 2 vref / 32; SAR over the drawn DAC | the specification |
-| charge-sharing loss | model/charge_sharing.py | C_S, C_p, G0 = C_S / C_LF; coefficients a1 = G Cr1 / C_S, a2 = -G Cr_k / C_S | deck `cs`: the half-LSB unit's step s at the top plates with both CDAC sides, lf_switch sharing Cr1 and Cr2, lf_caps, the RA (off) and the comparator attached; Cu from an AC run of one unit; C_S = Cu (VREFP - VCM) / s, C_p = C_S - 22 Cu |
+| charge-sharing loss | model/charge_sharing.py | C_S, C_p; coefficients a1 = G (Cr1 + C_o1) / C_S, a2 = -G (Cr_k + C_ok) / C_S with C_o the outer plates' own capacitance; trim target G0 = C_S / (C_LF + C_o1 - C_ok) (C_S / C_LF printed as g0_caps) | deck `cs`: the half-LSB unit's step s at the top plates with both CDAC sides, lf_switch sharing Cr1 and Cr2, lf_caps, the RA (off) and the comparator attached; Cu from an AC run of one unit; C_S = Cu (VREFP - VCM) / s, C_p = C_S - 22 Cu; in the same deck a held lf_caps and lf_switch, AC runs with each P plate driven, J held (Cr + C_o) and J driven alike (C_o) |
 | residual gain error | model/residue_amp.py | the chord gain G at +-s of the worse neighbour of the trim code found | decks `store_<code>`: the RA (ra, ra_trim, ra_bias) storing -s, +s, -s into lf_caps through lf_switch; bisection for the code nearest G0, then both neighbours; the worse one (larger loop-gain error at DC with the fitted gains) is used |
 | RA compression and clip | model/residue_amp.py | cubic f(u) = G_lin (u - c u^3 / s^2) within +-s, c = 1 - G_s / G_s/4; beyond +-s the stored values measured at 2 s, 4 s, 10 s (the clip), held past 10 s | deck `char_<code>` at the code found: +-s/4, +-s, +-2s, +-4s, +-10s, then +-s again (recovery after the overload) |
 | Cr2 against Cr1 | model/loop.py | G2 / G1 at +-s (the loop's gain at DC is (2 G1 - G2) / G0) | the same `char_<code>` run, Cr2's plates |
