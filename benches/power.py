@@ -5,11 +5,15 @@ DVALID rises, the power delivered by each supply (VDDA, VDDC, VDDD) and by each 
 (VREFP, VCM, VCMT) is averaged over the next 32 conversions. The clock and the logic inputs are bench
 sources driving only bridges and are not counted (the specification excludes clock generation). A
 reference that absorbs charge on average is counted as zero, never subtracted. The controller's power
-comes from flow/ctrl_power.sh: Yosys onto sg13g2_stdcell and OpenSTA, with the activity of this same
-run (its reset and comparator decisions, one line a clock period, replayed on the gate netlist).
-Prints power_uw (the row's figure) and its parts.
+is the routed controller's: its place and route (flow/ctrl_pnr.sh: Yosys, ORFS, OpenRCX at typical)
+runs in this bench's folder beside the transient, and flow/ctrl_power.sh replays this same run's reset
+and comparator decisions (one line a clock period) on the routed netlist with its parasitics and
+gives OpenSTA's report_power at typical. The synthesised netlist (no wires) goes through the same
+stimulus: its figure is printed beside (ctrl_synth_uw) and its outputs must equal the routed one's
+at every clock edge. Prints power_uw (the row's figure) and its parts.
 """
 import os
+import signal
 import subprocess
 import sys
 
@@ -83,9 +87,68 @@ def spiceinit(d):
         f.write("\n".join(lines) + "\n")
 
 
+def start_pnr(d):
+    """The controller's place and route, started beside the transient (one core for OpenROAD)."""
+    out = os.path.join(d, "ctrl_pnr")
+    env = dict(os.environ, FLOW_JOBS="1")
+    with open(os.path.join(d, "ctrl_pnr.txt"), "w") as fo, open(os.path.join(d, "ctrl_pnr.log"), "w") as fe:
+        return subprocess.Popen(["bash", os.path.join(ROOT, "flow", "ctrl_pnr.sh"), out], cwd=ROOT,
+                                stdout=fo, stderr=fe, env=env, start_new_session=True)
+
+
+def stop(proc):
+    if proc.poll() is None:
+        os.killpg(proc.pid, signal.SIGTERM)
+        proc.wait()
+
+
+def pnr_products(d, proc):
+    """Wait for the place and route; its products' paths."""
+    rc = proc.wait()
+    vals = {}
+    with open(os.path.join(d, "ctrl_pnr.txt")) as f:
+        for line in f:
+            if " = " in line:
+                k, v = line.split(" = ", 1)
+                vals[k.strip()] = v.strip()
+    need = ("synth_netlist", "routed_netlist", "routed_spef", "route_drc_errors")
+    if rc != 0 or any(k not in vals for k in need):
+        raise ro.BenchError(f"the controller's place and route failed (exit {rc}); see {d}/ctrl_pnr.log")
+    for k in ("synth_netlist", "routed_netlist", "routed_spef"):
+        if not os.path.isfile(vals[k]):
+            raise ro.BenchError(f"the place and route left no {vals[k]}")
+    return vals
+
+
+def ctrl_power(d, name, stim, net, spef=None):
+    """flow/ctrl_power.sh on one netlist: {figure: value} of its name = value lines."""
+    cmd = ["bash", os.path.join(ROOT, "flow", "ctrl_power.sh"), "--out", os.path.join(d, name), "--net", net]
+    if spef:
+        cmd += ["--spef", spef]
+    r = subprocess.run(cmd + [stim], cwd=ROOT, capture_output=True, text=True)
+    with open(os.path.join(d, f"{name}.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    vals = {}
+    for line in r.stdout.splitlines():
+        if " = " in line:
+            k, v = line.split(" = ", 1)
+            vals[k.strip()] = float(v)
+    if r.returncode != 0 or "ctrl_power_uw" not in vals or "ctrl_glitches" not in vals:
+        raise ro.BenchError(f"the controller's power ({name}) did not come out; see {d}/{name}.log")
+    return vals
+
+
 def run():
     d = ro.run_dir()
     vdd, vref = ro.env_float("SIGNOFF_VDD"), ro.env_float("SIGNOFF_VREF")
+    pnr = start_pnr(d)
+    try:
+        transistor_run(d, vdd, vref, pnr)
+    finally:
+        stop(pnr)
+
+
+def transistor_run(d, vdd, vref, pnr):
     spiceinit(d)
     with open(os.path.join(d, "power.sp"), "w") as f:
         f.write(deck(vdd, vref))
@@ -122,20 +185,58 @@ def run():
             rst = int(ro.at(t, c["rstn"], te - 2e-9)[0] > vdd / 2)
             cmp_ = int(ro.at(t, c["comp"], te - 2e-9)[0] > vdd / 2)
             f.write(f"{rst} {cmp_}\n")
-    r = subprocess.run(["bash", os.path.join(ROOT, "flow", "ctrl_power.sh"), stim],
-                       cwd=ROOT, capture_output=True, text=True)
-    with open(os.path.join(d, "ctrl_power.log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    ctrl = None
-    for line in r.stdout.splitlines():
-        if line.strip().startswith("ctrl_power_uw"):
-            ctrl = float(line.split("=")[1])
-    if r.returncode != 0 or ctrl is None:
-        raise ro.BenchError(f"the controller's power did not come out; see {d}/ctrl_power.log")
-    ro.emit("ctrl_uw", ctrl)
+    ctrl = controller(d, stim, pnr)
     ro.emit("analog_uw", 1e6 * analog)
     ro.emit("power_uw", 1e6 * analog + ctrl)
 
 
+def controller(d, stim, pnr):
+    """The routed controller (this bench's own place and route) and, beside it, the synthesised one,
+    on the stimulus stim; prints their figures and returns the routed one's power (uW)."""
+    prod = pnr_products(d, pnr)
+    routed = ctrl_power(d, "ctrl_routed", stim, prod["routed_netlist"], prod["routed_spef"])
+    synth = ctrl_power(d, "ctrl_synth", stim, prod["synth_netlist"])
+    r = subprocess.run(["python3", os.path.join(ROOT, "flow", "ctrl_vcd_compare.py"),
+                        os.path.join(d, "ctrl_synth", "ctrl_power.vcd"),
+                        os.path.join(d, "ctrl_routed", "ctrl_power.vcd")], capture_output=True, text=True)
+    with open(os.path.join(d, "ctrl_compare.txt"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    cmp_ = {}
+    for line in r.stdout.splitlines():
+        if " = " in line and not line.startswith("#"):
+            k, v = line.split(" = ", 1)
+            cmp_[k.strip()] = int(v)
+    if r.returncode != 0 or cmp_.get("compared_samples", 0) <= 0 or "output_mismatches" not in cmp_:
+        raise ro.BenchError(f"the routed and synthesised controllers' outputs were not compared; see {d}/ctrl_compare.txt")
+    if cmp_["output_mismatches"] != 0:
+        raise ro.BenchError(f"the routed controller's outputs differ from the synthesised one's at "
+                            f"{cmp_['output_mismatches']} samples; see {d}/ctrl_compare.txt")
+    ro.emit("ctrl_uw", routed["ctrl_power_uw"])
+    ro.emit("ctrl_synth_uw", synth["ctrl_power_uw"])
+    ro.emit("ctrl_internal_uw", routed["ctrl_internal_uw"])
+    ro.emit("ctrl_switching_uw", routed["ctrl_switching_uw"])
+    ro.emit("ctrl_leakage_uw", routed["ctrl_leakage_uw"])
+    ro.emit("ctrl_glitches", routed["ctrl_glitches"])
+    ro.emit("ctrl_route_drc_errors", float(prod["route_drc_errors"]))
+    ro.emit("ctrl_compared_samples", cmp_["compared_samples"])
+    return routed["ctrl_power_uw"]
+
+
+def ctrl_only(stim):
+    """The controller's part alone on a stimulus that a power run wrote (its ctrl_stim.txt), in
+    SIGNOFF_DIR: python3 benches/power.py --ctrl-stim FILE. Not a sign-off figure."""
+    d = ro.run_dir()
+    if not os.path.isfile(stim):
+        raise ro.BenchError(f"no stimulus {stim}")
+    pnr = start_pnr(d)
+    try:
+        controller(d, os.path.abspath(stim), pnr)
+    finally:
+        stop(pnr)
+
+
 if __name__ == "__main__":
-    ro.main(run)
+    if len(sys.argv) == 3 and sys.argv[1] == "--ctrl-stim":
+        ro.main(lambda: ctrl_only(sys.argv[2]))
+    else:
+        ro.main(run)

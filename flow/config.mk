@@ -29,11 +29,18 @@ export PRE_CTS_TCL            = $(FLOW_DIR)/pre_cts.tcl
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 
-# Floorplan: 418 cells, 5236 um2 after synthesis; about 60 % of a square core, the platform's
-# margin of 17.5 um for the power ring.
-export CORE_UTILIZATION  = 60
+# No buffers on the ports: each output is driven by its decode gate (sg13g2 X1 cells drive the
+# 10 fF of flow/ctrl.sdc with ns to spare against the 10 ns budget), and each port buffer cost its
+# own switching and internal power at every output edge (0.30 uW of the routed 4.31 uW,
+# docs/design-notes.md, Controller power).
+export DONT_BUFFER_PORTS = 1
+
+# Floorplan: about 430 cells, 5100 um2 after synthesis; 70 % of a square core (60 % in the first
+# cut: the wires drew 0.39 uW of the routed 3.28 uW, docs/design-notes.md, Controller power), the
+# platform's margin of 17.5 um for the power ring.
+export CORE_UTILIZATION  = 70
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY     = 0.72
+export PLACE_DENSITY     = 0.80
 
 # The clock tree. Liberty's fanout limit of 8 binds the clock nets too. At 4.096 MHz the tree is
 # built flat by hand (flow/pre_cts.tcl): each clock net with more than 8 loads gets parallel

@@ -2,13 +2,15 @@
 # Read by the ORFS flow (flow/config.mk) and by the flow bench's own sign-off timing
 # (flow/ctrl_sta.tcl), one Liberty corner at a time. Times in ns, capacitances in pF.
 #
-# Clocking (see rtl/ctrl.sv's header): CLK is the free 4.096 MHz clock. Only the Johnson phase
-# counter runs on it; every other register sits behind a one-cell gate g = ~CLK & en
-# (sg13g2_nor2b_1, instances u_*/u_g), whose enable moves only while CLK is high. OpenSTA
-# propagates CLK through each gate's A pin as an inverted clock and checks the enable at the B_N
-# pin as a clock gate (setup to the CLK fall that opens it, hold after the CLK rise that closes
-# it), so the gates need no generated clocks of their own: no gate divides the clock.
-# The gate u_cc drives the comparator's clock COMP_CLK = ~CLK & ce, which leaves the block; it
+# Clocking (see rtl/ctrl.sv's header): CLK is the free 4.096 MHz clock. No register runs on it:
+# every register sits behind a one-cell gate (instances u_*/u_g) whose enable moves only while CLK
+# is high. CLK drives seven first-level gates g = ~CLK & en (sg13g2_nor2b_1, CLK on A): the four
+# Johnson bits' and three window gates (g_a, g_b, g_c), which drive the second level, g1 & en
+# (sg13g2_and2_1) or ~(g1 & en) (sg13g2_nand2_1). OpenSTA propagates CLK through each gate's clock
+# pin and checks the enable at the other pin as a clock gate (setup to the CLK fall that opens it,
+# hold after the CLK rise that closes it), so the gates need no generated clocks of their own: no
+# gate divides the clock.
+# The gate u_cc drives the comparator's clock COMP_CLK = g_b & ce = ~CLK & ce, which leaves the block; it
 # is timed here as an output (CLK fall to COMP_CLK rise), and the comparator's decision COMP comes
 # back timed from the CLK fall. (A generated clock on COMP_CLK with COMP's input delay referred to
 # it crashes this OpenSTA, 3.1.0, in check_setup and report_checks.)

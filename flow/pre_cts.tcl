@@ -5,15 +5,18 @@
 # under each net with a root and two levels of buffers even for three flip-flops, delay buffers and
 # dummy loads for latency balancing) drew most of the routed controller's power in the first cuts
 # (docs/design-notes.md, Controller flow). The tree here is flat: each clock net with more than 8
-# loads (the kit's fanout limit; the free CLK with 18, g_e4 with 11) gets ceil(loads / 8) buffers
+# loads (the kit's fanout limit; since the gate tree of rtl/ctrl.sv, CLK has 7 and only gn_e4,
+# with 11, needs them) gets ceil(loads / 8) buffers
 # (sg13g2_buf_1) in parallel, each placed at the centre of its group of loads, loads grouped by x;
 # every other clock net is left as it is. TritonCTS then finds no net to build (all are skipped).
 #
 # The one-cell clock gates (u_*/u_g) carry dont_touch from flow/pre_floorplan.tcl; a buffer put
 # on the net they drive or read reconnects their pins, which dont_touch forbids (ODB-0370): they are
 # released here and flow/post_cts.tcl sets dont_touch again before the timing repair.
-set gates [get_cells -hierarchical -filter "ref_name == sg13g2_nor2b_1" u_*/u_g]
-if {[llength $gates] != 14} { error "pre_cts: found [llength $gates] clock gates u_*/u_g, not 14" }
+set gates [concat [get_cells -hierarchical -filter "ref_name == sg13g2_nor2b_1" u_*/u_g] \
+    [get_cells -hierarchical -filter "ref_name == sg13g2_and2_1" u_*/u_g] \
+    [get_cells -hierarchical -filter "ref_name == sg13g2_nand2_1" u_*/u_g]]
+if {[llength $gates] != 21} { error "pre_cts: found [llength $gates] clock gates u_*/u_g, not 21" }
 unset_dont_touch $gates
 
 # the negative-edge registers' clock inverters cloned next to each register first (cts.tcl does it

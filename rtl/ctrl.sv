@@ -1,16 +1,31 @@
 // nova-hush controller: conversion sequencer, two-pass start-up gain search, TEST modes.
 // Contract: docs/interfaces.md (phase tables, ports, reset state). Design review R1, R4, R9, R10, R11.
 //
-// Clocking (R11). Only the phase counter runs on the free clock:
-//   CLK posedge  q[3:0]  Johnson counter, phase P0..P7 (4 flip-flops, the only free ones)
-// Everything else is clocked by CLK-qualified gates, g = ~CLK & en, whose enable is a function of
+// Clocking (R11). No flip-flop runs on the free clock; CLK drives six gate inputs and nothing else.
+// Every register is clocked by a CLK-qualified gate, g = ~CLK & en, whose enable is a function of
 // registers that move only at CLK rises: g pulses in the low half of the chosen phase, its rising
 // edge is that phase's CLK fall and its falling edge the next CLK rise. Because en is settled
 // before CLK falls and only moves while CLK is high, g cannot glitch; a latch-based ICG
 // (sg13g2_lgcp_1) was tried first and idles at about 80 nW on the free clock (OpenSTA).
-//   P7 low, falling edge = P0 rise : DOUT; run, CAL_DONE, DVALID (until DVALID); cnt; k8
-//   P0 low, rising edge  = P0 fall : per-conversion flags npar; nrm, sa, st, stp (while they move)
-//   P3 low, falling edge = P4 rise : T, T_A, CAL_FAIL (calibration conversions only)
+// The gates form a two-level tree (docs/design-notes.md, Controller power). The first level is
+// ctrl_ckand, g = ~CLK & en, one sg13g2_nor2b_1 with CLK on its plain input A (on the inverted
+// input of a nand2b, CLK would toggle the cell's inner inverter: three times the power):
+//   CLK -> u_gq0..u_gq3  Johnson bit q[i], pulsing only before the two rises (of eight) where
+//                        q[i] moves: a flip-flop's clock costs about 65 fJ a period, a gate's
+//                        CLK input about 4 fJ
+//   CLK -> u_ka  g_a = ~CLK & A, A = P6, P7, P0 -> u_ge0, u_gf0, u_glr
+//   CLK -> u_kb  g_b = ~CLK & B, B = P1..P5     -> u_gd1..u_gd5, u_cc
+//   CLK -> u_kc  g_c = ~CLK & C, C = calibration (cnt < 15 or ~DVALID or TEST 1x)
+//                                               -> u_ge0r, u_ge0c, u_ge0k, u_gf0f, u_ge4
+// The second level is ctrl_gand, g = g1 & en (sg13g2_and2_1), for latches and rising-edge
+// registers, or ctrl_gnand, gn = ~(g1 & en) (sg13g2_nand2_1), whose rise is the CLK rise that ends
+// the pulse, for the registers that move there (no clock inverter). Each en lies inside its
+// window, so g1 & en = ~CLK & en: every gated clock is a one-level gate's, edge for edge. The
+// first level keeps CLK's fanout at 7 (the kit's limit of 8 would otherwise need clock buffers on
+// the free clock) and, in normal conversions, keeps the CLK edges off the calibration's gates.
+//   P7 low, pulse ends at P0 rise  : DOUT; run, CAL_DONE, DVALID (until DVALID); cnt; k8
+//   P0 low, pulse starts at P0 fall: per-conversion flags npar; nrm, sa, st, stp (while they move)
+//   P3 low, pulse ends at P4 rise  : T, T_A, CAL_FAIL (calibration conversions only)
 //   Pk low (k = 1..5), latches d[k] : SAR decisions, open while the comparator decides
 //   P6, P7 low, latch lr           : high from P6 fall to P7 fall
 //   TEST and TRIM_IN: latches open while RST_N is low (read at reset release)
@@ -98,12 +113,29 @@ module ctrl (
   logic [5:1] d;          // SAR decisions; d[3] is also the calibration decision
   logic [4:0] ta;         // T_A
 
-  // ---------------------------------------------------------------- free clock
+  // ---------------------------------------------------------------- phase counter
   // The phase holds at P0 until run is set: conversion 0's P0 is the period after the first rise
-  // following reset release.
-  always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) q <= 4'b0000;
-    else if (run) q <= {q[2:0], ~q[3]};
+  // following reset release. Each Johnson bit is clocked only at the rises where it moves (its
+  // next value qn[i] differs from q[i]), by its own gate on CLK: the same state sequence as
+  // q <= run ? qn : q at every rise.
+  wire [3:0] qn = {q[2:0], ~q[3]};
+  logic [3:0] g_q;
+  ctrl_ckand u_gq0 (.CLK(CLK), .EN(run & (qn[0] ^ q[0])), .Y(g_q[0]));
+  ctrl_ckand u_gq1 (.CLK(CLK), .EN(run & (qn[1] ^ q[1])), .Y(g_q[1]));
+  ctrl_ckand u_gq2 (.CLK(CLK), .EN(run & (qn[2] ^ q[2])), .Y(g_q[2]));
+  ctrl_ckand u_gq3 (.CLK(CLK), .EN(run & (qn[3] ^ q[3])), .Y(g_q[3]));
+  always_ff @(negedge g_q[0] or negedge RST_N)
+    if (!RST_N) q[0] <= 1'b0;
+    else q[0] <= qn[0];
+  always_ff @(negedge g_q[1] or negedge RST_N)
+    if (!RST_N) q[1] <= 1'b0;
+    else q[1] <= qn[1];
+  always_ff @(negedge g_q[2] or negedge RST_N)
+    if (!RST_N) q[2] <= 1'b0;
+    else q[2] <= qn[2];
+  always_ff @(negedge g_q[3] or negedge RST_N)
+    if (!RST_N) q[3] <= 1'b0;
+    else q[3] <= qn[3];
 
   // ---------------------------------------------------------------- read at reset release
   always_latch
@@ -117,21 +149,34 @@ module ctrl (
   wire m01 = md == 2'b01, m10 = md == 2'b10, m11 = md == 2'b11;
   // calibration search steps at P4 rise of conversions 0..10; TEST 01 loads TRIM_IN in conv 0
   wire calact = m01 ? (cnt == 4'd0) : (cnt <= 4'd10);
-  logic g_e0, g_e0r, g_e0c, g_e0k, g_f0, g_f0f, g_e4, g_lr;
+  // first level, on CLK: the gated clocks of the windows A = P6..P0 and B = P1..P5 (B = ~A), and
+  // of the calibration's registers, C: until cnt saturates at 15 and DVALID is set (always in
+  // TEST 10 and 11). C holds every enable of the gates behind it.
+  logic g_a, g_b, g_c;
+  ctrl_ckand u_ka (.CLK(CLK), .EN(win(q, 6, 0)), .Y(g_a));
+  ctrl_ckand u_kb (.CLK(CLK), .EN(win(q, 1, 5)), .Y(g_b));
+  ctrl_ckand u_kc (.CLK(CLK), .EN((cnt != 4'd15) | md[1] | ~DVALID), .Y(g_c));
+  // second level: g_* = g1 & en = ~CLK & en for latches and rising-edge registers; gn_* =
+  // ~(g1 & en), which rises at the CLK rise that ends the pulse, for the registers that move there
+  // (a rising-edge flip-flop without a clock inverter)
+  logic gn_e0, gn_e0r, gn_e0c, gn_e0k, gn_e4, g_f0, g_f0f, g_lr;
   logic [5:1] g_d;
-  ctrl_ckand u_ge0 (.CLK(CLK), .EN(w_7 & run), .Y(g_e0));
-  ctrl_ckand u_ge0r (.CLK(CLK), .EN((w_7 | ~run) & ~DVALID), .Y(g_e0r));
-  ctrl_ckand u_ge0c (.CLK(CLK), .EN(w_7 & run & (cnt != 4'd15)), .Y(g_e0c));
-  ctrl_ckand u_ge0k (.CLK(CLK), .EN(w_7 & run & m11 & (cnt >= 4'd10)), .Y(g_e0k));
-  ctrl_ckand u_gf0 (.CLK(CLK), .EN(w_0 & run), .Y(g_f0));
-  ctrl_ckand u_gf0f (.CLK(CLK), .EN(w_0 & run & (cnt <= 4'd11 || md[1])), .Y(g_f0f));
-  ctrl_ckand u_ge4 (.CLK(CLK), .EN(w_3 & run & calact), .Y(g_e4));
-  ctrl_ckand u_glr (.CLK(CLK), .EN(win(q, 6, 7)), .Y(g_lr));
-  ctrl_ckand u_gd1 (.CLK(CLK), .EN(win(q, 1, 1)), .Y(g_d[1]));
-  ctrl_ckand u_gd2 (.CLK(CLK), .EN(win(q, 2, 2)), .Y(g_d[2]));
-  ctrl_ckand u_gd3 (.CLK(CLK), .EN(w_3), .Y(g_d[3]));
-  ctrl_ckand u_gd4 (.CLK(CLK), .EN(win(q, 4, 4)), .Y(g_d[4]));
-  ctrl_ckand u_gd5 (.CLK(CLK), .EN(win(q, 5, 5)), .Y(g_d[5]));
+  // window A
+  ctrl_gnand u_ge0 (.GCK(g_a), .EN(w_7 & run), .YN(gn_e0));
+  ctrl_gand u_gf0 (.GCK(g_a), .EN(w_0 & run), .Y(g_f0));
+  ctrl_gand u_glr (.GCK(g_a), .EN(win(q, 6, 7)), .Y(g_lr));
+  // window B
+  ctrl_gand u_gd1 (.GCK(g_b), .EN(win(q, 1, 1)), .Y(g_d[1]));
+  ctrl_gand u_gd2 (.GCK(g_b), .EN(win(q, 2, 2)), .Y(g_d[2]));
+  ctrl_gand u_gd3 (.GCK(g_b), .EN(w_3), .Y(g_d[3]));
+  ctrl_gand u_gd4 (.GCK(g_b), .EN(win(q, 4, 4)), .Y(g_d[4]));
+  ctrl_gand u_gd5 (.GCK(g_b), .EN(win(q, 5, 5)), .Y(g_d[5]));
+  // calibration, C (~run holds q at P0)
+  ctrl_gnand u_ge0r (.GCK(g_c), .EN((w_7 | ~run) & ~DVALID), .YN(gn_e0r));
+  ctrl_gnand u_ge0c (.GCK(g_c), .EN(w_7 & run & (cnt != 4'd15)), .YN(gn_e0c));
+  ctrl_gnand u_ge0k (.GCK(g_c), .EN(w_7 & run & m11 & (cnt >= 4'd10)), .YN(gn_e0k));
+  ctrl_gand u_gf0f (.GCK(g_c), .EN(w_0 & run & (cnt <= 4'd11 || md[1])), .Y(g_f0f));
+  ctrl_gnand u_ge4 (.GCK(g_c), .EN(w_3 & run & calact), .YN(gn_e4));
 
   // ---------------------------------------------------------------- latches
   // d[k] follows COMP in the low half of Pk (COMP_CLK high: the comparator decides) and holds
@@ -148,12 +193,12 @@ module ctrl (
   // ---------------------------------------------------------------- P0 rise
   wire dec = sa ? d[3] : ~d[3];                  // calibration/probe decision, 1 = g < 1: keep
 
-  always_ff @(negedge g_e0 or negedge RST_N)     // conversion cnt ended
+  always_ff @(posedge gn_e0 or negedge RST_N)     // conversion cnt ended
     if (!RST_N) DOUT <= 5'd0;
     else if (nrm) DOUT <= {d[1], d[2], d[3], d[4], d[5]};
     else if (m10 && cnt >= 4'd11) DOUT <= {4'b0000, dec};
 
-  always_ff @(negedge g_e0r or negedge RST_N)
+  always_ff @(posedge gn_e0r or negedge RST_N)
     if (!RST_N) begin
       run <= 1'b0;
       CAL_DONE <= 1'b0;
@@ -165,11 +210,11 @@ module ctrl (
       if (run && (m01 ? cnt >= 4'd1 : cnt >= 4'd12)) DVALID <= 1'b1;
     end
 
-  always_ff @(negedge g_e0c or negedge RST_N)
+  always_ff @(posedge gn_e0c or negedge RST_N)
     if (!RST_N) cnt <= 4'd0;
     else cnt <= cnt + 4'd1;
 
-  always_ff @(negedge g_e0k or negedge RST_N)    // conversion cnt + 1 >= 11 is normal
+  always_ff @(posedge gn_e0k or negedge RST_N)    // conversion cnt + 1 >= 11 is normal
     if (!RST_N) k8 <= 3'd0;
     else k8 <= k8 + 3'd1;
 
@@ -205,10 +250,13 @@ module ctrl (
   /* verilator lint_off UNUSEDSIGNAL */
   logic [5:0] tsum;                              // bit 0 dropped: (T_A + T_B + 1) / 2
   /* verilator lint_on UNUSEDSIGNAL */
-  assign tb   = {T[4:1], dec};
+  // dec_s: dec for the search alone, held at 0 outside the conversions whose P4 rise clocks the
+  // search (calact), so that normal conversions' decisions do not move its logic
+  wire dec_s = calact & dec;
+  assign tb   = {T[4:1], dec_s};
   assign tsum = {1'b0, ta} + {1'b0, tb} + 6'd1;
 
-  always_ff @(negedge g_e4 or negedge RST_N)
+  always_ff @(posedge gn_e4 or negedge RST_N)
     if (!RST_N) begin
       T <= 5'd0;
       ta <= 5'd0;
@@ -218,15 +266,15 @@ module ctrl (
     end else begin
       case (cnt)
         4'd0: T <= 5'd16;
-        4'd1: T <= {dec, 4'b1000};
-        4'd2: T <= {T[4], dec, 3'b100};
-        4'd3: T <= {T[4:3], dec, 2'b10};
-        4'd4: T <= {T[4:2], dec, 1'b1};
-        4'd5: begin ta <= {T[4:1], dec}; T <= 5'd16; end
-        4'd6: T <= {dec, 4'b1000};
-        4'd7: T <= {T[4], dec, 3'b100};
-        4'd8: T <= {T[4:3], dec, 2'b10};
-        4'd9: T <= {T[4:2], dec, 1'b1};
+        4'd1: T <= {dec_s, 4'b1000};
+        4'd2: T <= {T[4], dec_s, 3'b100};
+        4'd3: T <= {T[4:3], dec_s, 2'b10};
+        4'd4: T <= {T[4:2], dec_s, 1'b1};
+        4'd5: begin ta <= {T[4:1], dec_s}; T <= 5'd16; end
+        4'd6: T <= {dec_s, 4'b1000};
+        4'd7: T <= {T[4], dec_s, 3'b100};
+        4'd8: T <= {T[4:3], dec_s, 2'b10};
+        4'd9: T <= {T[4:2], dec_s, 1'b1};
         4'd10: begin
           T <= tsum[5:1];
           CAL_FAIL <= (ta == 5'd0) || (ta == 5'd31) || (tb == 5'd0) || (tb == 5'd31);
@@ -243,8 +291,8 @@ module ctrl (
       .ND(ND), .SH1(SH1), .SH2X(SH2X), .SH3X(SH3X), .SH2S(SH2S), .STO1(STO1), .STO2(STO2),
       .STO3(STO3), .LR1(LR1), .LR2(LR2), .LR3(LR3), .RA_EN(RA_EN), .CE(ce)
   );
-  // comparator clock: falls of P1..P5 (normal), P3 (calibration-style)
-  ctrl_ckand u_cc (.CLK(CLK), .EN(ce), .Y(COMP_CLK));
+  // comparator clock: falls of P1..P5 (normal), P3 (calibration-style); ce lies inside B
+  ctrl_gand u_cc (.GCK(g_b), .EN(ce), .Y(COMP_CLK));
 
 endmodule
 
@@ -334,8 +382,8 @@ module ctrl_out (
   assign CE = (nrm & q0) | (nrm & q1) | (cal & q2 & n3);
 endmodule
 
-// CLK-qualified gate: Y = ~CLK & EN. EN may move only while CLK is high. One kit cell in
-// synthesis (NOR of CLK and ~EN), so that the clock meets no other logic on its way.
+// CLK-qualified gate (first level): Y = ~CLK & EN. EN may move only while CLK is high. One kit cell in synthesis (NOR of CLK
+// and ~EN), so that the clock meets no other logic on its way.
 module ctrl_ckand (
     input  logic CLK,
     input  logic EN,
@@ -345,5 +393,33 @@ module ctrl_ckand (
   sg13g2_nor2b_1 u_g (.A(CLK), .B_N(EN), .Y(Y));
 `else
   assign Y = ~CLK & EN;
+`endif
+endmodule
+
+// Second-level gate: Y = GCK & EN, GCK a first-level gate's ~CLK & W. EN may move only while
+// CLK is high (GCK low). One kit cell in synthesis (sg13g2_and2_1; GCK on the first stage's input).
+module ctrl_gand (
+    input  logic GCK,
+    input  logic EN,
+    output logic Y
+);
+`ifdef SYNTHESIS
+  sg13g2_and2_1 u_g (.A(GCK), .B(EN), .X(Y));
+`else
+  assign Y = GCK & EN;
+`endif
+endmodule
+
+// Second-level gate, active low: YN = ~(GCK & EN), whose rise is the CLK rise that ends the pulse:
+// the clock of a register that moves at that rise. One kit cell in synthesis (sg13g2_nand2_1).
+module ctrl_gnand (
+    input  logic GCK,
+    input  logic EN,
+    output logic YN
+);
+`ifdef SYNTHESIS
+  sg13g2_nand2_1 u_g (.A(GCK), .B(EN), .Y(YN));
+`else
+  assign YN = ~(GCK & EN);
 `endif
 endmodule

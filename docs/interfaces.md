@@ -114,8 +114,9 @@ calibration P0 state for the first half of its P0 and samples in the second half
 valid). In 00, 10 and 11 CAL_DONE rises at P0 of conversion 11 and DVALID at P0 of conversion 13; in 01
 CAL_DONE rises at the first rise after release, T = TRIM_IN from P4 of conversion 0, DVALID at P0 of
 conversion 2. Normal conversion n shares Cr3 when n is odd. In 10, DOUT = {0000, dec}, dec = 1 meaning
-g < 1. In 11 the step is in normal conversions 8, 16, ... after calibration. Only four flip-flops (a
-Johnson phase counter) run on the free clock; the rest are clocked through one-cell CLK-qualified gates.
+g < 1. In 11 the step is in normal conversions 8, 16, ... after calibration. No flip-flop runs
+on the free clock: every register is clocked through a two-level tree of one-cell CLK-qualified gates (each
+Johnson phase bit only at the two rises where it moves; rtl/ctrl.sv, Clocking).
 
 ### Normal conversion (phases P0..P7, each one CLK period from its rising edge)
 
