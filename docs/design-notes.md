@@ -500,3 +500,76 @@ The flow is flow/flow.sh (bench flow, make flow); figures here are from its runs
   509 cells (5897 um2) in a core of 8448 um2 and a die of 128.4 x 128.4 um (docs/ctrl_layout.png,
   make ctrl-png from this run's GDS); the routed netlist's outputs equal the synthesised one's at all
   23058 samples of the power stimulus. Not run: KLayout DRC and LVS of the GDS.
+
+## Controller power
+
+The routed controller (flow/flow.sh, typical Liberty, the committed stimulus tests/cases/ctrl_power_stim.txt,
+parasitics from OpenRCX at nominal RC) drew 4.31 uW on main (commit 3eaf8d5) against 3.08 uW for its
+synthesised netlist, and the power bench counted the synthesised one. Where it went, by OpenSTA's
+report_power -instances on that routed netlist with the same activity (run of bash flow/flow.sh,
+2026-12-21, 2 cores; "after" is the same on commit 5e85f8a), in uW (internal / switching):
+
+| part | before: cells | uW | after: cells | uW |
+|---|---|---|---|---|
+| Johnson counter q, 4 flip-flops | 4 | 1.184 (1.080 / 0.102) | 4 | 0.450 (0.359 / 0.088) |
+| output decode ctrl_out | 142 | 0.745 (0.434 / 0.293) | 142 | 0.826 (0.436 / 0.373) |
+| buffers on CLK (clkflat, 3 buf_1) | 3 | 0.651 (0.143 / 0.509) | 0 | 0 |
+| other flip-flops (DOUT, npar, count, search) | 31 | 0.447 (0.405 / 0.025) | 31 | 0.443 (0.401 / 0.026) |
+| other logic (gate enables, counters, search) | 199 | 0.356 | 197 | 0.410 |
+| port buffers | 63 | 0.323 (0.159 / 0.157) | 0 | 0 |
+| clock gates u_*/u_g | 14 | 0.172 (0.092 / 0.078) | 21 | 0.461 (0.185 / 0.274) |
+| decision latches d[1..5] | 5 | 0.167 | 5 | 0.161 |
+| repair buffers (fanout 8, hold) | 23 | 0.143 | 35 | 0.209 |
+| latch lr | 1 | 0.072 | 1 | 0.068 |
+| flip-flop clock inverters, buffers on g_e4 | 17 | 0.043 | 6 | 0.044 |
+| configuration latches | 7 | 0.006 | 7 | 0.005 |
+| total | 509 | 4.309 (2.690 / 1.543) | 449 | 3.077 (1.845 / 1.159) |
+
+Of these totals the wires (the same runs without the SPEF) are 0.44 and 0.34 uW, and the 5 fF load on each
+output (ctrl_power.tcl; the drivers' inputs) 0.114 uW in both. The CLK port's own net is driven by the bench
+clock and is not counted (the row excludes the clock source); it carried 3 buffer inputs before and 7 gate
+inputs (A of sg13g2_nor2b_1) after.
+
+- The Johnson counter on the free clock drew 1.18 uW: a sg13g2_dfrbpq_1 clock pin costs about 66 fJ a
+  period (0.27 uW each at 4.096 MHz) whether Q moves or not, and each bit moves only at two rises of eight.
+  Fix: each bit has its own CLK gate whose enable is run & (next != q[i]), so it is clocked only at the
+  rises where it moves (same state sequence, free_ffs = 0): 0.45 uW with the gates' cost inside.
+- The kit's fanout limit of 8 put three buf_1 on CLK (18 loads), each switching its loads and wire at
+  8.2 M edges/s: 0.65 uW. Fix: a two-level gate tree. CLK drives only seven first-level gates (the four
+  Johnson bits and three windows, g_a = ~CLK & (P6..P0), g_b = ~CLK & (P1..P5), g_c = ~CLK & calibration);
+  the other gates sit behind them (and2 or nand2 of g1 and the enable) and see the clock only in their
+  window; in normal conversions g_c is still, so the five calibration gates see no edge. No clock buffer
+  is left on CLK.
+- Port buffers (ORFS buffer_ports) cost 0.32 uW for nothing at 4 MHz. Fix: DONT_BUFFER_PORTS = 1; the
+  decode gates drive the outputs (setup slack still 7.3 ns against the 10 ns output budget).
+- Second cut, failed: the active-low gates (gn = CLK | ~en, for the registers that move at a CLK rise, to
+  drop their clock inverters) as sg13g2_nand2b_1 with CLK on A_N, four of them on CLK and three as the
+  first level: 3.40 uW routed, up from 3.28. Cause: A_N goes through the cell's inner inverter, so every
+  CLK edge toggles an inner node: 0.050 uW a gate against 0.017 uW for a nor2b with CLK on A. Fix: CLK only
+  ever reaches the plain input A of a nor2b (first level, active high); the active-low second-level gates
+  are nand2 of the first level's pulse and the enable, and the Johnson bits keep nor2b with one clock
+  inverter each: 3.08 uW.
+- The search's logic (T, T_A, CAL_FAIL next-state) followed every normal conversion's decision d[3]. Fix:
+  dec_s = calact & dec feeds it (its registers are clocked only when calact).
+- Core utilisation 70 % (from 60), for shorter wires: 0.34 uW of wire in the final cut, 0.39 uW in the
+  first cut at 60 % (a different gate tree, so not a clean comparison; not measured alone).
+- Not reached: the plan's 2.5 uW line (R11). What is left is mostly necessary activity: the Johnson bits'
+  eight clock events a conversion (0.45), the decode and its outputs (0.83), DOUT and npar clocked each
+  conversion (0.24), the calibration registers during the 11 calibration conversions of the stimulus,
+  and the repair buffers, most on the q nets for the fanout limit (0.21). The controller's figure is averaged over the whole stimulus
+  (reset, calibration and the normal conversions), the analog parts over 32 normal conversions after
+  DVALID; left as it is (it counts calibration activity against the row).
+- Checks on commit 5e85f8a (2026-12-21): bash scripts/ctrl_bench.sh: failures 0 of 326 checks, free_ffs 0,
+  hazards 0 over 1423 transitions; signoff sim -j 1 --out build/cal_tt signoff/nova_hush.toml cal --corner
+  tt --samples 0: trim 13, gain_err_pct +0.152, cal_conversions 13 (as on main); bash flow/flow.sh: setup
+  slack 7.260 / 8.786 ns (slow / fast), hold 0.325 / 0.096 ns (worst: COMP_CLK's own path against the
+  output's min 0), no electrical violation, no
+  route DRC error, 23058 samples of routed against synthesised outputs equal, no glitch; routed 3.077 uW,
+  synthesised 2.646 uW; 449 cells (5597 um2) in a core of 7145 um2. The controller part of the power bench
+  alone (python3 benches/power.py --ctrl-stim FILE, its own place and route on one core, 206 s of ORFS):
+  on CI's power-run stimulus of commit 5359bf1 (synthesised figure 3.1549 uW there) routed 3.117 uW,
+  synthesised 2.681 uW; on tests/cases/ctrl_power_stim.txt 3.077 / 2.646 uW, as the flow bench.
+  The flow bench through sign-off (FLOW_JOBS=1 signoff sim -j 1 --out build/f_run signoff/nova_hush.toml
+  flow --corner tt, commit 5e85f8a, 2026-12-21, 269 s on one core) gave the same figures; its GDS drew
+  docs/ctrl_layout.png (make ctrl-png): die 121.3 x 121.3 um (128.4 before). Not run: KLayout DRC and LVS
+  of the GDS.
