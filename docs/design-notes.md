@@ -551,8 +551,9 @@ inputs (A of sg13g2_nor2b_1) after.
   inverter each: 3.08 uW.
 - The search's logic (T, T_A, CAL_FAIL next-state) followed every normal conversion's decision d[3]. Fix:
   dec_s = calact & dec feeds it (its registers are clocked only when calact).
-- Core utilisation 70 % (from 60), for shorter wires: 0.34 uW of wire in the final cut, 0.39 uW in the
-  first cut at 60 % (a different gate tree, so not a clean comparison; not measured alone).
+- Core utilisation 70 % (from 60), for shorter wires. Measured alone afterwards on the final design (bash
+  flow/flow.sh of a copy with only config.mk changed, one core, 2026-12-21): 3.093 uW at 60 % (0.72
+  density), 3.077 at 70 % (0.80), 3.132 at 80 % (0.88): within placement noise, kept at 70 %.
 - Not reached: the plan's 2.5 uW line (R11). What is left is mostly necessary activity: the Johnson bits'
   eight clock events a conversion (0.45), the decode and its outputs (0.83), DOUT and npar clocked each
   conversion (0.24), the calibration registers during the 11 calibration conversions of the stimulus,
@@ -573,3 +574,12 @@ inputs (A of sg13g2_nor2b_1) after.
   flow --corner tt, commit 5e85f8a, 2026-12-21, 269 s on one core) gave the same figures; its GDS drew
   docs/ctrl_layout.png (make ctrl-png): die 121.3 x 121.3 um (128.4 before). Not run: KLayout DRC and LVS
   of the GDS.
+- The power bench now counts the routed controller (benches/power.py starts flow/ctrl_pnr.sh in its own
+  folder beside the transient, FLOW_JOBS=1, and reads OpenSTA on the routed netlist with its typical
+  SPEF and this run's activity). signoff sim -j 1 --out build/p_tt signoff/nova_hush.toml power --corner
+  tt (commit 5e85f8a, 2026-12-21, started 04:39, done 05:12 UTC; schematic netlists, as that command
+  configures them): power_uw 24.10 (at most 25): VDDA 14.76, VDDC (comparator) 1.21, VDDD (drivers)
+  1.15, VREFP 3.87, VCM and VCMT absorbing (counted 0), controller 3.117 routed (internal 1.874,
+  switching 1.170, leakage 0.072; 2.681 synthesised), no glitch, routed and synthesised outputs equal
+  at 21006 samples, no route DRC error. Margin 0.90 uW; with main's controller routed it would have read
+  about 25.3.

@@ -16,7 +16,7 @@ or the pending row that says it does not yet. "Run" names the command and corner
 | R8 | top plates at VCM left no tail headroom | VCMT = 0.3 V, PMOS inputs in RA and comparator; gain against code monotonic at ss_cold (benches/ra_store.sp); cal and untrimmed rows at ss_cold | cal and untrimmed rows ran at ss_cold with 8 samples (README); the trimmed row misses at one sample by 0.01 % (pending) |
 | R9 | TEST read only at reset release: probing cleared the trim | TEST = 10 calibrates and then probes; tests/ctrl_tb.sv runs all four TEST modes and a reset in mid-search | covered |
 | R10 | a search ending at a code end was undefined | CAL_FAIL a flag only; tests/ctrl_tb.sv with gain errors of +35 % and -30 %: CAL_FAIL set, CAL_DONE within 20 conversions | covered |
-| R11 | 40 free-running flip-flops drew 6 uW | four flip-flops on the free clock (scripts/ctrl_bench.sh prints free_ffs = 4), the rest behind one-cell CLK-qualified gates; controller power in the power bench | covered; the controller's 3.1 uW is over its 2.5 uW line of the budget (the power row itself is the total) |
+| R11 | 40 free-running flip-flops drew 6 uW | no flip-flop on the free clock (scripts/ctrl_bench.sh prints free_ffs = 0): a two-level tree of one-cell CLK-qualified gates, CLK driving seven; the power bench counts the routed controller with its parasitics (its own place and route, flow/ctrl_pnr.sh) | covered; the routed controller's 3.12 uW (power bench at tt, commit 5e85f8a) is over its 2.5 uW line of the budget (the power row itself is the total, 24.10 uW) |
 | R12 | conventional switching drew 10 to 13 uW | VCM-based switching (cells/cdac.spice, controller); power bench reference part (VREFP, VCM, VCMT) | covered at tt |
 | R13 | CI over budget; no hold-droop check | hold droop at ff_hot 0.0066 LSB (benches/ra_store.sp, limit 0.01); CI time recorded in the README | droop covered; the whole sign-off took 4896 s (82 minutes) on 8 cores, over the plan's 75 (pending ci_time), and a converter transient takes 3 to 8 minutes (pending sim_time) |
 
