@@ -151,12 +151,27 @@ def dc_transfer(folder, out):
     fig.savefig(os.path.join(out, "ds_dc.png"), dpi=110)
 
 
+def model_spectrum(folder, out):
+    """The model's output spectrum at its worst corner (lowest sndr_db): scripts/model_plot.py."""
+    import importlib.util
+    found = runs(folder, "model")
+    name = min(found, key=lambda k: found[k]["sndr_db"])
+    folder = next(f for f in folder if os.path.isdir(os.path.join(f, "spec", "model", name)))
+    spec = importlib.util.spec_from_file_location(
+        "model_plot", os.path.join(os.path.dirname(os.path.abspath(__file__)), "model_plot.py"))
+    mp = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mp)
+    run = os.path.join(folder, "spec", "model", name)
+    mp.plot(run, os.path.join(out, "ds_spectrum.png"),
+            note=f"run: {run.replace(os.getcwd() + os.sep, '')} (the worst corner of the model bench)")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--ra-store", nargs="+")
     ap.add_argument("--power")
     ap.add_argument("--dc", nargs="+")
-    ap.add_argument("--model")
+    ap.add_argument("--model", nargs="+")
     ap.add_argument("--sndr-amp")
     ap.add_argument("--out", default="docs")
     o = ap.parse_args()
@@ -166,6 +181,8 @@ def main():
         power_split(o.power, o.out)
     if o.dc:
         dc_transfer(o.dc, o.out)
+    if o.model:
+        model_spectrum(o.model, o.out)
 
 
 if __name__ == "__main__":

@@ -17,9 +17,7 @@ from model import quantizer as qz  # noqa: E402
 from model import spectrum as sp  # noqa: E402
 
 
-def main():
-    run = sys.argv[1]
-    out = sys.argv[2] if len(sys.argv) > 2 else "docs/model_spectrum.png"
+def plot(run, out, note=""):
     z = np.load(os.path.join(run, "model_words.npz"))
     vref, b = float(z["vref"]), int(z["bin_in"])
     fig, ax = plt.subplots(figsize=(7, 3.6), dpi=100)
@@ -39,8 +37,16 @@ def main():
     ax.set_title(f"nova-hush model, {z['corner']}: -2 dBFS {b * sp.FS / n:.0f} Hz, {n} words", fontsize=9)
     ax.legend(fontsize=8, loc="lower right")
     ax.grid(True, which="both", lw=0.3)
-    fig.tight_layout()
+    if note:
+        fig.text(0.01, 0.01, note, fontsize=6, color="0.4")
+        fig.tight_layout(rect=(0, 0.04, 1, 1))
+    else:
+        fig.tight_layout()
     fig.savefig(out)
+
+
+def main():
+    plot(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else "docs/model_spectrum.png")
 
 
 if __name__ == "__main__":
