@@ -66,9 +66,24 @@ def run(x, weights, caps, ra, vref, v_os_comp=0.0, noise=None, seed=0, hd2_dbc=N
     as quantizer.sar takes them; ra: residue_amp.ResidueAmp; v_os_comp: comparator offset at the top
     plates, V; noise: Noise or None; hd2_dbc: the transistor converter's even-order term (default off);
     ra_k: the store on Cr2 / Cr3 when it differs from Cr1's (default: the same)."""
+    return run_from(x, weights, caps, ra, vref, v_os_comp, noise, seed, hd2_dbc, amp, ra_k)
+
+
+def run_from(x, weights, caps, ra, vref, v_os_comp=0.0, noise=None, seed=0, hd2_dbc=None, amp=None,
+             ra_k=None, v1=0.0, vk=(0.0, 0.0), parity=0):
+    """run() from a given loop-filter state, as a converter bench starts its words:
+
+        v1      the stored voltage on Cr1 before the first conversion (model sign: f(u))
+        vk      the stored voltages on Cr2 and Cr3 (vk[0] is shared crossed by even conversions)
+        parity  0: the first conversion shares Cr2; 1: it shares Cr3
+
+    x may be (N,) (one input for every draw) or (N, draws) (an input a draw). After a start-up
+    calibration (TEST 00) the first normal conversion (11, odd) finds Cr1 and Cr2 holding the last
+    calibration store of +s in model sign (pass B's -s at the top plates) and Cr3 reset: v1 =
+    f(s), vk = (f_k(s), 0), parity 1. With TEST 01 everything starts reset, parity 0."""
     ra_k = ra if ra_k is None else ra_k
     both, h_up, h_dn = weights
-    draws, n = both.shape[0], x.size
+    draws, n = both.shape[0], x.shape[0]
     x_in = x + even_order_k2(hd2_dbc, amp) * x ** 2
     rng = np.random.default_rng(seed)
     zeros = np.zeros((draws, n))
@@ -84,12 +99,12 @@ def run(x, weights, caps, ra, vref, v_os_comp=0.0, noise=None, seed=0, hd2_dbc=N
     c_s = [cs_mod.c_s(caps.c_dac, caps.cr1, caps.crk[:, p], caps.c_p) for p in (0, 1)]
     k_os = [v_os_comp * c_s[p] / caps.c_dac for p in (0, 1)]
     k_top = [caps.c_dac / c_s[p] for p in (0, 1)]
-    v1 = np.zeros(draws)
-    vk = np.zeros((draws, 2))
+    v1 = np.zeros(draws) + v1
+    vk = np.zeros((draws, 2)) + np.asarray(vk, dtype=float)
     words = np.zeros((draws, n), dtype=np.int64)
     err = np.zeros((draws, n))
     for i in range(n):
-        p = i & 1
+        p = (i + parity) & 1
         xe = x_in[i] + n_samp[:, i] + (caps.cr1 * v1 - caps.crk[:, p] * vk[:, p]) / caps.c_dac
         w, d = sar(xe, both, h_up, h_dn, k_os[p])
         u = k_top[p] * (xe - d) + n_det[:, i]

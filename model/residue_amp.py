@@ -50,3 +50,37 @@ class ResidueAmp:
 def linear(gain):
     """An ideal store: f(u) = gain u."""
     return ResidueAmp(gain, 0.0, 1.0)
+
+
+class TrimLaw:
+    """The stored gain against the trim code: the tail is 51 + code identical fingers of one mirror
+    (ra_trim), so its current goes as 51 + code, and the RA's gain as a power of that current
+    (1/2 for a pair in strong inversion, 1 in weak inversion):
+
+        G(code) = G_ref ((51 + code) / (51 + code_ref))^alpha
+
+    alpha and G_ref are fitted (least squares on log G) to gains measured at a few codes; code_ref is
+    the middle of those codes. gain() returns the measured value where a code was measured when
+    exact=True, the law otherwise."""
+    FINGERS = 51
+
+    def __init__(self, codes, gains):
+        self.measured = {int(c): float(g) for c, g in zip(codes, gains)}
+        if len(self.measured) < 2:
+            raise ValueError("a trim law needs gains at two codes or more")
+        c = np.array(sorted(self.measured))
+        g = np.array([self.measured[k] for k in c])
+        self.code_ref = int(round(np.median(c)))
+        xf = np.log((self.FINGERS + c) / (self.FINGERS + self.code_ref))
+        self.alpha, log_g = np.polyfit(xf, np.log(g), 1)
+        self.g_ref = float(np.exp(log_g))
+        self.fit_rms = float(np.sqrt(np.mean((np.log(g) - np.log(self.law(c))) ** 2)))
+
+    def law(self, code):
+        code = np.asarray(code, dtype=float)
+        return self.g_ref * ((self.FINGERS + code) / (self.FINGERS + self.code_ref)) ** self.alpha
+
+    def gain(self, code, exact=True):
+        if exact and int(code) in self.measured:
+            return self.measured[int(code)]
+        return float(self.law(code))
