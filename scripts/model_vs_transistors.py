@@ -277,10 +277,15 @@ def compare_dc(models, runs):
             x = np.full(DC_WORDS + 1, vin)
             mw = m.converter(x, code, 0)[0]
             same = None if tw is None else int(np.sum(tw == mw))
+            # the loop's gain at DC where the run reads it from its plates (dc_post.py of e301661 on):
+            # the model's with its fitted gains over residues uniform in +-s (as benches/model.py)
+            ra1, rak = m.ra(code)
+            m_loop = 100 * ((2 * ra1.fitted_gain() - rak.fitted_gain()) / m.g0 - 1)
+            t_loop = f.get("loop_dc_err_pct")
             rows.append(dict(run=d, label=label, corner=corner, vin=round(vin, 6), code=code,
                              t_mean=f["mean_word"], m_mean=float(mw.mean()), ideal=f["ideal_word"],
                              diff=float(mw.mean() - f["mean_word"]), same=same, exact=code in m.law.measured,
-                             cal_fail=f["cal_fail"], tag=slug(f"{label + '_' if label else ''}{os.path.basename(folder)}_{name}")))
+                             cal_fail=f["cal_fail"], m_loop=m_loop, t_loop=t_loop, tag=slug(f"{label + '_' if label else ''}{os.path.basename(folder)}_{name}")))
     return rows
 
 
@@ -540,12 +545,13 @@ def markdown(models, dc, sine, trim, stamp, pngs):
                    f"{sorted(m.law.measured)}, trim law alpha {m.law.alpha:.3f}, fit rms {100 * m.law.fit_rms:.2f} %)")
     if dc:
         out += ["", "## dc: mean of 16 words after calibration (LSB of words)", "",
-                "| run | corner | vin (V) | trim | transistors | model | model - transistors | words equal |",
-                "|---|---|---|---|---|---|---|---|"]
+                "| run | corner | vin (V) | trim | transistors | model | model - transistors | words equal | "
+                "loop gain at DC - 1, transistors / model (%) |", "|---|---|---|---|---|---|---|---|---|"]
         for r in dc:
             out.append(f"| {short(r['run'])}{' (' + r['label'] + ')' if r['label'] else ''} | {r['corner']} | "
                        f"{r['vin']:g} | {r['code']}{'' if r['exact'] else ' (law)'} | {r['t_mean']:.4f} | "
-                       f"{r['m_mean']:.4f} | {r['diff']:+.4f} | {'-' if r['same'] is None else r['same']}/16 |")
+                       f"{r['m_mean']:.4f} | {r['diff']:+.4f} | {'-' if r['same'] is None else r['same']}/16 | "
+                       + (f"{r['t_loop']:+.2f} / {r['m_loop']:+.2f} |" if r["t_loop"] is not None else f"- / {r['m_loop']:+.2f} |"))
     if sine:
         out += ["", "## Robustness sine (128 words, 4 kHz, -2 dBFS): sine_post.py's figures", "",
                 "| run | corner | TEST / trim | | h2 (dBc) | h3 (dBc) | SNDR (dB) | rms less DC and tone (LSB) |",
@@ -621,6 +627,9 @@ def main():
         emit(f"dc_{t}_diff_lsb", r["diff"])
         if r["same"] is not None:
             emit(f"dc_{t}_words_equal", r["same"])
+        if r["t_loop"] is not None:
+            emit(f"dc_{t}_loop_dc_err_pct_transistor", r["t_loop"])
+            emit(f"dc_{t}_loop_dc_err_pct_model", r["m_loop"])
     if dc:
         emit("dc_max_abs_diff_lsb", max(abs(r["diff"]) for r in dc))
         emit("dc_within_0p25_lsb", sum(abs(r["diff"]) <= 0.25 for r in dc))
