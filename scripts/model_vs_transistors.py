@@ -485,7 +485,7 @@ def plot_sine(rows, models, out, stamp):
     footnote(fig, note)
     fig.tight_layout(rect=(0, 0.012 * len(note) + 0.01, 1, 1))
     p = os.path.join(out, "model_vs_sine.png")
-    fig.savefig(p, dpi=110)
+    fig.savefig(p, dpi=80)
     plt.close(fig)
     return p
 

@@ -449,3 +449,45 @@ each block's list. Figures name the bench and corner that showed them.
   carried into the model (`--at hd2_dbc=-72`), tt reads 69.8 dB, under the row. Cause: design review F7's
   asymmetry, not found yet. Fix: find and remove it, or measure it on a longer sine (its own floor at
   128 words is -73 to -77 dBc) and carry that figure; the model's parameter hd2_dbc is off by default.
+
+## Model against transistors
+
+- The robustness sine's 128-word figures cannot tell a harmonic from noise above about -62 dBc. Over
+  400 random phases of the same 4 kHz -2 dBFS sine, the model at tt (nominal capacitors, no noise,
+  trim 16) reads h2 -68.7 dBc median, -80.0 .. -61.8 dBc (5 .. 95 %), and the SNDR estimate 67 .. 83 dB; an
+  ideal loop (g = 1, ideal DAC) reads h2 -71.4 dBc median and -64.8 dBc at 95 % (12 equally spaced
+  phases: median -70.7, largest -63.2 dBc), not the -73 .. -77 dBc that benches/sine_post.py's text
+  gives for it (scratch runs of model/loop.py and model/cdac_mismatch.run_loop through sine_post.analyse,
+  2026-12-21). Cause: the window's main lobe (+-4 bins of 4 kHz) takes the shaped noise up to 24 kHz
+  into the fit of bin 2, the band edge. Fix: none in the bench here; scripts/model_vs_transistors.py
+  sets each run against the model's spread over phases instead of one figure, and prints the rms of the
+  words less DC and tone, whose spread is about +-1 dB.
+- F7's h2 of -72.2 dBc at tt (runs-f4/sine_tt, 7b1de04, and build/sine20, 8d832ab) sits at the 25th to
+  27th percentile of the model's spread without an even-order term: it is the band-edge bin's shaped
+  noise, not a harmonic; ff_hot's -70.5 dBc likewise (40th). The `--at hd2_dbc=-72` run of docs/model.md
+  (69.8 dB at tt) therefore carries a harmonic that these runs do not show.
+- The two ss_cold sines before the Cr2/Cr3 store-switch change (h2 -59.5 and -57.8 dBc, SNDR estimate
+  63.9 and 62.5 dB) lie outside the final-cell model's spread (h2 at the 97th and 100th percentile,
+  SNDR at the 1st and 0th). An input-referred even-order term of -60.1 and -58.1 dBc brings the model's
+  median h2 there and then covers h3 and the SNDR estimate too. Cause: not shown here; those cells' Cr2
+  stored 2.4 % less than Cr1 at +-s and 0.5 % at +-s/4 at ss_cold (the store lagging with the swing, one
+  side nearer threshold), and the switch change took that sine's SNDR estimate to 82.9 dB. Fix: the
+  change already made; the final-cell ss_cold sine is to be read again when it exists.
+- The model and the transistors do not agree word for word beyond a few words: a conversion whose
+  x_eff lands within about 0.01 LSB of a threshold takes the other word at any small difference of
+  gain, state or input, and the loop's two integrations carry that on. The first valid words agreed for
+  18 words at ss_cold, 14 at tt with TEST 01, and none at tt and ff_hot after calibration, with the
+  start-up state as derived from rtl/ctrl.sv (Cr1 and
+  Cr2 holding pass B's last store, Cr3 reset; with Cr1's sign turned tt agreed for 19 words: Cr1 holds
+  about 1.01 LSB, which changes the residue by 0.01 LSB only). So the comparisons are of statistics:
+  the mean of 16 words, the spread of the sine's figures, the gain.
+- The trim law of the model (gain as (51 + code)^alpha, alpha fitted to the codes the model bench
+  measured: 0.74 at tt, 0.79 at ss_cold, 0.51 at ff_hot) is within 0.12 % (tt) and 0.25 % (ss_cold) of
+  ra_store's g_code_k over +-3 codes of the trim, and within 0.02 % / 0.10 % at the codes measured, but
+  1.3 % (tt) and 1.8 % (ss_cold) high at code 0: ra_store's local exponent falls from about 0.9 .. 1.0
+  at code 0 to 0.7 .. 0.8 at code 31 (the pair leaving weak inversion), and steps alternate with the
+  binary fingers. Fix: none needed for the model (it uses codes near the trim); the law is not for
+  codes far below the measured ones.
+- ra_store's runs on the final cells (build/ds/rs_tt, rs_ss_cold in /work/main) end with "no such
+  vector as v(xt.vbh)": the extracted ra_trim has no node of that name, so the held gate's figures are
+  missing while the stored gains (g_store_s, g_code_k) are printed; the comparison reads only those.
