@@ -129,7 +129,8 @@ def last_param(sp_text, name):
 
 
 def slug(s):
-    return re.sub(r"[^a-z0-9]+", "_", s.lower()).strip("_")
+    """A name for `name = number` lines: -0.6 V and 0.6 V must stay apart (m for minus)."""
+    return re.sub(r"[^a-z0-9]+", "_", re.sub(r"-(?=[0-9.])", "m", s.lower())).strip("_")
 
 
 # ---- the model at one corner, read back from a model run ------------------------------------------
