@@ -491,3 +491,13 @@ each block's list. Figures name the bench and corner that showed them.
 - ra_store's runs on the final cells (build/ds/rs_tt, rs_ss_cold in /work/main) end with "no such
   vector as v(xt.vbh)": the extracted ra_trim has no node of that name, so the held gate's figures are
   missing while the stored gains (g_store_s, g_code_k) are printed; the comparison reads only those.
+- The model bench's G0 and the converter's disagree at tt on the final cells (drawn core extracted):
+  11.432 from the model bench's step at the top plates (C_p 1.12 pF) against 11.086 from the
+  converter's own share in the nominal dc runs (build/ds/dc_tt in /work/main, share_g0, all three
+  inputs; C_p 0.22 pF if G0 = 11 + C_p / C_LF). The converter calibrates to trim 13, the model's search
+  to 15, and at code 13 the converter's stored gain over its residues (11.11 .. 11.15) is 1.2 .. 1.5 %
+  below the model's fitted gain (11.28). So at code 13 the converter's loop gain at DC reads +0.2 ..
+  +0.6 % and the model's -1.4 %, while the mean words agree within 1/16 LSB. Cause: not found (the
+  converter's figures are 14-point fits; the model's store runs use ideal 16 Cu top plates). Fix: not
+  made; the sndr row's model uses its own G0 and the worse neighbouring code (+1.9 % at tt), which
+  the converter's +0.2 .. +0.6 % does not contradict but does not confirm either.

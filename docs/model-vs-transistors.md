@@ -51,36 +51,51 @@ give the run's printed sndr_db within 0.01 dB (it gave -0.00002 dB).
 | model | /work/wt-model/build/m_tt, m_ss_cold, m_ff_hot | tt, ss_cold, ff_hot | 17e2950 (docs/model.md) | final; lf_caps, ra, ra_trim extracted |
 | dc (16 words, 6 mismatch samples a corner and input) | /work/full-run/build/signoff/nova_hush | tt, ss_cold | c00010a | older (before F4's comparator watch and the Cr2/Cr3 switch change) |
 | dc, as above | /work/runs-f4/dc_ff | ff_hot | 7b1de04 | older (before the Cr2/Cr3 switch change) |
+| dc (16 words, nominal devices) | /work/main/build/ds/dc_tt | tt | final cells (finished 05:09 UTC 2026-12-21) | final; lf_caps, ra, ra_trim extracted |
 | robustness sine, TEST 00 | /work/runs-f4/sine_tt, sine_ss, sine_ff | tt, ss_cold, ff_hot | 7b1de04 | older, as above |
 | robustness sine, TEST 00 | /work/main/build/sine20 | tt, ss_cold | 8d832ab | older, as above |
 | robustness sine, TEST 00 | /work/main/build/s7/ff | ff_hot | final cells (started 03:10 UTC 2026-12-21) | final; lf_caps extracted, ra and ra_trim schematics |
 | robustness sine, TEST 01 at trim 16 | /work/main/build/s7/tt16 | tt | final cells (the deck's TEST 01 option, 647edb3) | as above |
 | ra_store with the code sweep | /work/main/build/ds/rs_tt, rs_ss_cold | tt, ss_cold | final cells | final; lf_caps, ra, ra_trim extracted |
 
-Every transistor run is on nominal devices except the dc runs (mismatch samples, which the model does not
-draw). The dc and the older sine runs are older than the final cells; the final-cell sines simulate ra
+Every transistor run is on nominal devices except the older dc runs (mismatch samples, which the model does not
+draw). The older dc and sine runs are older than the final cells; the final-cell sines simulate ra
 and ra_trim as schematics while the model's parameters come from their extraction, so a trim code
 number means a slightly different gain on the two sides (the TEST 00 rows also give the model at its own
-calibrated code). Not run or not there when this was written (2026-12-21, 05:10 UTC): the final-cell
+calibrated code). Not run or not there when this was written (2026-12-21, 05:20 UTC): the final-cell
 sine at tt with calibration (build/s7/tt, still running), ss_cold on the final cells, the nominal dc runs
-on the final cells (build/ds/dc_tt, dc_sf, running), ra_store at ff_hot (build/ds/rs_ff_hot stopped at
+on the final cells at ss_cold and ff_hot (build/ds/dc_sf running), ra_store at ff_hot (build/ds/rs_ff_hot stopped at
 code 28 of the sweep; build/ds/rs just started). No transistor simulation was made for this page.
 
 `python3 scripts/model_vs_transistors.py --model $M/m_tt $M/m_ss_cold $M/m_ff_hot --dc
-'/work/full-run/build/signoff/nova_hush@c00010a#tt,ss_cold' /work/runs-f4/dc_ff@7b1de04 --sine
+'/work/full-run/build/signoff/nova_hush@c00010a#tt,ss_cold' /work/runs-f4/dc_ff@7b1de04 /work/main/build/ds/dc_tt@final --sine
 /work/runs-f4/sine_tt@7b1de04 /work/runs-f4/sine_ss@7b1de04 /work/runs-f4/sine_ff@7b1de04
 /work/main/build/sine20@8d832ab /work/main/build/s7/ff@final /work/main/build/s7/tt16@final --ra-store
 /work/main/build/ds/rs_tt@final /work/main/build/ds/rs_ss_cold@final --out docs --md
-build/cmp/final/model_vs_transistors.md` (M = /work/wt-model/build), commit 1ea499b, 2026-12-21, 54 s
+build/cmp/final/model_vs_transistors.md` (M = /work/wt-model/build), commit 1e5ea0c, 2026-12-21, 66 s
 on one core. (The full-run folder's ff_hot dc runs stopped in ngspice, F4, and are not given.)
 
 ## dc: the mean of 16 words
 
-All 54 runs (3 corners x 3 inputs x 6 samples) agree within one word in 16: the model's mean equals the
-run's in 44 and differs by -1/16 LSB in 8 and +1/16 LSB in 2 (largest 0.0625 LSB, the aim 0.25 LSB).
+All 57 runs (the older cells: 3 corners x 3 inputs x 6 samples; the final cells: tt, 3 inputs, nominal
+devices) agree within one word in 16: the model's mean equals the run's in 46 and differs by -1/16 LSB
+in 9 and +1/16 LSB in 2 (largest 0.0625 LSB, the aim 0.25 LSB). On the final cells at tt: 5.8750 /
+5.8125 (-0.6 V), 15.9375 / 15.9375 (0.03 V), 25.0625 / 25.0625 (0.6 V), transistors / model, trim 13.
 The words themselves agree in 2 to 16 of the 16: at a DC input the loop alternates between two or three
 words, and which comes when depends on residues within about 0.01 LSB of a threshold. The figure is a
 test of the loop's DC transfer (gain at DC, offsets, the start-up state), not of its noise.
+
+What does not agree: the final-cell dc runs read their loop's gain at DC from the plates (dc_post.py's
+loop_dc_err_pct) as +0.24 / +0.59 / +0.18 % at trim 13, against G0 = 11.086 from the converter's own
+share; the model at code 13 reads -1.37 % (its fitted store gain 11.280 against its G0 = 11.432 from the
+model bench's cs deck). The converter's G0 is 3.0 % below the model bench's (C_p 0.22 pF against 1.12
+pF, if G0 = 11 + C_p / C_LF), and its calibration ends at 13 where the model's would end at 15; its
+stored gain over the residues (store_g1 11.11 .. 11.15) is 1.2 .. 1.5 % below the model's fitted gain
+at code 13. Both are the extracted drawn core. Not found here which is right: the converter's figures
+are 14-point fits in dc_post.py, the model bench's a step at the top plates with ideal top-plate
+capacitors in the store runs; since each calibrates to its own G0 the gain error after calibration is
+what reaches the SNDR, and that the converter reads as +0.2 .. +0.6 % at tt where the model bench uses
+its worse neighbour's +1.9 %.
 
 ![model against dc](model_vs_dc.png)
 
