@@ -62,7 +62,7 @@ Every transistor run is on nominal devices except the older dc runs (mismatch sa
 draw). The older dc and sine runs are older than the final cells; the final-cell sines simulate ra
 and ra_trim as schematics while the model's parameters come from their extraction, so a trim code
 number means a slightly different gain on the two sides (the TEST 00 rows also give the model at its own
-calibrated code). Not run or not there when this was written (2026-12-21, 05:20 UTC): the final-cell
+calibrated code). Not run or not there when this was written (2026-12-21, 05:16 UTC): the final-cell
 sine at tt with calibration (build/s7/tt, still running), ss_cold on the final cells, the nominal dc runs
 on the final cells at ss_cold and ff_hot (build/ds/dc_sf running), ra_store at ff_hot (build/ds/rs_ff_hot stopped at
 code 28 of the sweep; build/ds/rs just started). No transistor simulation was made for this page.
@@ -72,7 +72,7 @@ code 28 of the sweep; build/ds/rs just started). No transistor simulation was ma
 /work/runs-f4/sine_tt@7b1de04 /work/runs-f4/sine_ss@7b1de04 /work/runs-f4/sine_ff@7b1de04
 /work/main/build/sine20@8d832ab /work/main/build/s7/ff@final /work/main/build/s7/tt16@final --ra-store
 /work/main/build/ds/rs_tt@final /work/main/build/ds/rs_ss_cold@final --out docs --md
-build/cmp/final/model_vs_transistors.md` (M = /work/wt-model/build), commit 1e5ea0c, 2026-12-21, 66 s
+build/cmp/final/model_vs_transistors.md` (M = /work/wt-model/build), commit e761e52, 2026-12-21, 66 s
 on one core. (The full-run folder's ff_hot dc runs stopped in ngspice, F4, and are not given.)
 
 ## dc: the mean of 16 words
