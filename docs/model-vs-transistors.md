@@ -64,8 +64,8 @@ and ra_trim as schematics while the model's parameters come from their extractio
 number means a slightly different gain on the two sides (the TEST 00 rows also give the model at its own
 calibrated code). Not run or not there when this was written (2026-12-21, 05:16 UTC): the final-cell
 sine at tt with calibration (build/s7/tt, still running), ss_cold on the final cells, the nominal dc runs
-on the final cells at ss_cold and ff_hot (build/ds/dc_sf running), ra_store at ff_hot (build/ds/rs_ff_hot stopped at
-code 28 of the sweep; build/ds/rs just started). No transistor simulation was made for this page.
+on the final cells at ss_cold and ff_hot (build/ds/dc_sf running), ra_store at ff_hot (build/ds/rs_ff_hot had reached
+code 28 of the sweep; build/ds/rs had just started). No transistor simulation was made for this page.
 
 `python3 scripts/model_vs_transistors.py --model $M/m_tt $M/m_ss_cold $M/m_ff_hot --dc
 '/work/full-run/build/signoff/nova_hush@c00010a#tt,ss_cold' /work/runs-f4/dc_ff@7b1de04 /work/main/build/ds/dc_tt@final --sine
@@ -130,6 +130,10 @@ in build/cmp/final/model_vs_transistors.md.
   94 and 97 %). Those cells are before the Cr2/Cr3 store-switch change (Cr2's store lagging with the
   swing at ss_cold, design notes); no final-cell sine at ss_cold exists yet to say whether the term is
   gone.
+- The final-cell tt run at TEST 01, trim 16, has the lowest rms of the words less DC and tone (0.605
+  LSB, 2nd percentile of the model's spread, against 0.700 for the older tt run): its loop's gain is
+  likely nearer G0 at code 16 on the schematic RA than the model's +0.9 % chord there (the SNDR estimate,
+  80.5 dB, at the 88th). Not checked: the run does not read its gain.
 - Word for word the model and the runs part within the first 0 to 18 words (a residue within 0.01 LSB of a
   threshold takes the other word at any small difference), so only the statistics are compared.
 
