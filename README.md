@@ -16,11 +16,11 @@ unit capacitor is sized by the model's mismatch part (Cu = 1.3 pF); the residue 
 for that load (its tail's gate held through every store, a trim of identical fingers, a weak-inversion
 pair that keeps the power row). The core is drawn in Magic: the loop-filter capacitors, the residue
 amplifier and its trim branch, each signed off on its own (DRC, LVS, extraction, one row); the
-converter's sign-off simulates the drawn core extracted: the loop-filter capacitors as signoff extracts
-them, the amplifier and its trim on the project's own extraction with their parallel fingers merged
-(`make extracted`), which costs about what their schematics cost. Still to come: the behavioural
-model, the controller's flow and the datasheet; what is not met or not built is listed in
-`signoff/pending`.
+converter's sign-off simulates the drawn core extracted (`make extracted`). The behavioural model
+(model/, one file a mechanism, its parameters from its own transistor runs at each corner) gives the
+SNDR row; the coefficient bench sets model and transistors side by side on the loop filter; the
+controller is placed and routed by ORFS (flow/) and timed at the kit's slow and fast Liberty corners.
+The datasheet is `docs/datasheet.md`. What is not met or not built is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -251,10 +251,11 @@ installs the Python packages, runs `make test` and prints the pending list.
 |---|---|
 | cells/*.spice | one block a file: cdac, lf_caps, lf_switch, ra, ra_trim, ra_bias, comp, drv, drv_late, trim_inv; the top nova_hush.spice (instances only) |
 | layout/lf_caps.tcl, ra.tcl, ra_trim.tcl | the drawn core: Magic scripts with the kit's device generators, placement and straps by hand (`make layout` writes build/layout/*.gds) |
-| model/cdac_mismatch.py | the model's first part: CDAC mismatch distortion and the unit capacitor's sizing |
+| model/ | the behavioural model, one file a mechanism: quantizer (SAR over the drawn DAC, levels (w - 15.5) LSB, comparator offset), charge_sharing (the loop filter's share, G0, C_p and the plates' own capacitance), residue_amp (gain, compression, clip, offset, trim law), noise (kT/C and the RA's .noise, an estimate), cdac_mismatch (seeded unit draws; the unit capacitor's sizing), loop, spectrum, check (the loop against the plan's figures); docs/model.md |
 | rtl/ctrl.sv, rtl/ctrl_cosim.sv | the controller and its co-simulation wrapper |
-| benches/ | the sign-off benches (cal, untrimmed, dc, power, compos), the drawn blocks' benches (lf_ratio, ra_os, trim_ratio) and the block benches (ra_store, ra_repeat, ra_start, ra_drift, ra_cp, cdac_settle, comp_char, drv_timing, sine) |
-| tests/ctrl_tb.sv | the controller's self-checking Verilator bench (scripts/ctrl_bench.sh) |
-| scripts/ | extract_own.tcl, flatten_gds.py and merge_fingers.py (the own extraction of ra and ra_trim, fingers merged: `make extracted` writes build/extracted-own/), build, demo, controller bench and controller power (Yosys + OpenSTA), the transient profile, the layout picture |
+| flow/ | the controller from RTL to layout: synthesis onto sg13g2_stdcell (ctrl_synth.tcl, ctrl_gates_map.v), the hazard, free flip-flop and cell-function checks, ORFS's configuration (config.mk, ctrl.sdc, clock-tree and track scripts), place and route (ctrl_pnr.sh), timing one corner a session (ctrl_sta.tcl, ctrl_slack.py), power with a run's activity (ctrl_power.sh, ctrl_power.tcl), the bench `flow` (flow.sh) |
+| benches/ | the sign-off benches (cal, untrimmed, dc, power, model, coef, compos), the drawn blocks' benches (lf_ratio, ra_os, trim_ratio) and the block benches (ra_store, ra_repeat, ra_start, ra_drift, ra_cp, cdac_settle, comp_char, drv_timing, sine) |
+| tests/ctrl_tb.sv | the controller's self-checking Verilator bench (scripts/ctrl_bench.sh); tests/cases/ctrl_power_stim.txt, the committed stimulus of the flow's power figure |
+| scripts/ | extract_own.tcl, flatten_gds.py and merge_fingers.py (the own extraction of ra and ra_trim, fingers merged: `make extracted` writes build/extracted-own/), build, demo, the controller bench (ctrl_bench.sh), the transient profile, the layout pictures, the results table (results_table.py), the datasheet's curves (datasheet_plots.py, model_plot.py), the model against the transistors (model_vs_transistors.py, model_sndr_amp.py) |
 | signoff/ | nova_hush.toml (the sign-off: benches, cells), the locked nova_hush.limits.toml, pending; lf_caps.toml, ra.toml, ra_trim.toml (each drawn block: DRC, LVS, extraction, its one row); blocks.toml (block benches for designing) and crossings.toml (the crossed corners), neither the sign-off |
-| docs/ | interfaces.md, review.md (R1..R13, F1..F7), design-notes.md, design_review.rst (second review of the plan; the crossed corners), the layout pictures lf_caps_layout.png, ra_layout.png, ra_trim_layout.png |
+| docs/ | datasheet.md (the datasheet), model.md (the model), model-vs-transistors.md, interfaces.md, review.md (R1..R13, F1..F7), design-notes.md, design_review.rst (second review of the plan; the crossed corners), the layout pictures lf_caps_layout.png, ra_layout.png, ra_trim_layout.png, ctrl_layout.png, and the curves (ds_*.png from scripts/datasheet_plots.py, model_*.png, coef_fit.png, cal_aim.png) |
