@@ -85,6 +85,18 @@ capacitance while the loop filter is shared (model/charge_sharing.py). With C_LF
     G0 = 11 + 8 C_p / C_DAC.
 
 <!-- datasheet:g0 -->
+The capacitances are measured, never read from the capacitor list. The model bench (benches/model.py)
+switches the half-LSB unit at the top plates with both CDAC sides, the loop-filter switches and
+capacitors, the RA and the comparator attached: C_S = Cu (VREFP - VCM) / s. The coefficient bench reads the
+same step inside a converter transient (TEST 11). Each loop-filter capacitor's outer plate also has
+capacitance of its own to ground, C_o (about 99 fF on Cr1's plate and 50 fF on Cr2's or Cr3's, wiring and
+switch junctions), which stores the residue with the capacitor and shares it. The share that regenerates
+the loop's gain at DC is therefore G (C_LF + C_o1 - C_ok) / C_S, and the trim's target is
+
+    G0 = C_S / (C_LF + C_o1 - C_ok)        (C_S / C_LF without the plates' own capacitance)
+
+<!-- datasheet:g0table -->
+<!-- /datasheet:g0table -->
 <!-- /datasheet:g0 -->
 
 ## Specification rows

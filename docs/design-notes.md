@@ -50,6 +50,17 @@ each block's list. Figures name the bench and corner that showed them.
   ra_gain_untrimmed (no limit) is run by the whole sign-off (signoff/nova_hush_full.toml) with dc, not by
   CI; its last figures are CI's run of 613b58a (README).
 
+- `make demo` stopped working when the dc bench left CI's configuration (commit d970391): scripts/demo.sh
+  still asked signoff/nova_hush.toml for the bench dc, which only signoff/nova_hush_full.toml has now.
+  Fix: the demo runs the whole sign-off's dc bench into its own folder (build/demo) and says, as it
+  starts, what it runs and about how long it takes.
+
+- The block benches on the drawn core: giving signoff/blocks.toml the extracted ra and ra_trim made
+  ra_store stop after its code sweep ("no such vector as v(xt.vbh)"): the held tail gate is an inner node
+  of ra_trim that the extraction does not name, and ra_store, ra_repeat and ra_drift read it. Fix: the
+  block benches keep the schematics of ra and ra_trim (the sign-off simulates the extraction); the
+  datasheet's gain against code comes from the schematics, said so where it is shown.
+
 ## CDAC, comparator, drivers
 
 - The first-cut unit capacitor (1.0 pF) missed the specification's -76 dBc of in-band mismatch
