@@ -8,11 +8,13 @@ the one whose printed sndr_db is lowest. The model is the sign-off bench's, rebu
 figures and files (scripts/model_vs_transistors.CornerModel; noise_c1/c2/ra.txt for the store's noise):
 the worse neighbouring trim code's RA with the compression, clip and offset of the code found, Cr2's
 gain, the comparator offset, sampling, detach and store noise at the corner's temperature, and
---draws seeded CDAC draws (the bench's seed 20261220, loop-filter units drawn too). At each amplitude:
-a coherent sine at bin 33 of 16384 words (1031.25 Hz at 512 kS/s), benches/model.py's window and band
-(model/spectrum.py); the 3-sigma draw (0.135 % quantile) and the median. The bench's own -2 dBFS
-figure is rebuilt first and must equal the run's printed sndr_db within 0.01 dB with 1000 draws (with
-fewer draws the check is left out, and said so).
+--draws seeded CDAC draws (the bench's seed 20261220, loop-filter units drawn too), the outer plates'
+own capacitance C_o1, C_ok in the share (model bench of commit ba9d683 on; a run of the bench before
+that is an error). At each amplitude: a coherent sine at bin 33 of 16384 words (1031.25 Hz at
+512 kS/s), benches/model.py's window and band (model/spectrum.py); the 3-sigma draw (0.135 % quantile)
+and the median. First, for every model run given, the bench's own -2 dBFS figure is rebuilt with the
+bench's 1000 draws and must equal that run's printed sndr_db within 0.01 dB (about 25 s a run on one
+core), whatever --draws is.
 
 Writes model_sndr_amp.png and model_sndr_amp.txt (one line an amplitude, `name = number` lines after)
 into --out, and prints the `name = number` lines. The dynamic range is the amplitude at which the
@@ -62,6 +64,20 @@ def bench_model(m):
     return ra, ra_k, noise, worst
 
 
+def sndr_draws(m, ra, ra_k, noise, draws, a_db):
+    """SNDR of each of `draws` seeded CDAC draws at a_db dBFS, as benches/model.py runs its tone."""
+    n = bench.WORDS
+    b = sp.tone_bin(n, bench.FIN)
+    units = cm.draw_units(bench.CU_DRAWN, draws, bench.SEED_DAC)
+    lf = cm.draw_lf(bench.CU_DRAWN, draws, bench.SEED_DAC)
+    caps = loop.Caps.drawn(m.cu, m.c_p, units, lf, m.c_o1, m.c_ok)
+    weights = cm.dac_weights(units * (16.0 / units.sum(axis=2, keepdims=True)), m.vref)
+    amp = m.vref * 10 ** (a_db / 20)
+    x = sp.sine(n, b, amp)
+    w, _ = loop.run(x, weights, caps, ra, m.vref, m.v_os_comp, noise, bench.SEED_NOISE, None, amp, ra_k)
+    return sp.sndr_db(qz.level(w, m.vref), b)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--model", nargs="+", required=True)
@@ -79,6 +95,17 @@ def main():
         else:
             raise mvt.CmpError(f"no model run at {o.corner}")
         ra, ra_k, noise, worst = bench_model(m)
+        # every run given: the bench's -2 dBFS figure rebuilt with its own draws
+        checks = {}
+        for c, mm in sorted(models.items()):
+            t0 = time.time()
+            q = float(np.quantile(sndr_draws(mm, *bench_model(mm)[:3], bench.DRAWS, -2.0), bench.Q3SIGMA))
+            checks[c] = (q, q - mm.f["sndr_db"])
+            print(f"# check {c}: rebuilt {q:.4f} dB, printed {mm.f['sndr_db']:.4f} dB "
+                  f"({time.time() - t0:.0f} s)", file=sys.stderr)
+            if abs(checks[c][1]) > 0.01:
+                raise mvt.CmpError(f"{mm.d}: the rebuilt bench reads {q:.3f} dB at -2 dBFS, the run printed "
+                                   f"{mm.f['sndr_db']:.3f} dB")
     except (mvt.CmpError, bench.ro.BenchError) as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)
@@ -86,30 +113,18 @@ def main():
     if -2.0 not in amps:
         amps.append(-2.0)
     amps = sorted(amps)
-    n = bench.WORDS
-    b = sp.tone_bin(n, bench.FIN)
-    units = cm.draw_units(bench.CU_DRAWN, o.draws, bench.SEED_DAC)
-    lf = cm.draw_lf(bench.CU_DRAWN, o.draws, bench.SEED_DAC)
-    caps = loop.Caps.drawn(m.cu, m.c_p, units, lf)
-    weights = cm.dac_weights(units * (16.0 / units.sum(axis=2, keepdims=True)), m.vref)
     rows = []
     t0 = time.time()
     for a_db in amps:
-        amp = m.vref * 10 ** (a_db / 20)
-        x = sp.sine(n, b, amp)
-        w, _ = loop.run(x, weights, caps, ra, m.vref, m.v_os_comp, noise, bench.SEED_NOISE, None, amp, ra_k)
-        s = sp.sndr_db(qz.level(w, m.vref), b)
+        s = sndr_draws(m, ra, ra_k, noise, o.draws, a_db)
         rows.append((a_db, float(np.quantile(s, bench.Q3SIGMA)), float(np.median(s)), float(s.min())))
         print(f"# {a_db:+.1f} dBFS: 3-sigma {rows[-1][1]:.2f} dB, median {rows[-1][2]:.2f} dB "
               f"({time.time() - t0:.0f} s)", file=sys.stderr)
     at2 = [r for r in rows if r[0] == -2.0][0]
-    check = None
-    if o.draws == bench.DRAWS:
-        check = at2[1] - m.f["sndr_db"]
-        if abs(check) > 0.01:
-            print(f"error: the rebuilt bench reads {at2[1]:.3f} dB at -2 dBFS, the run printed "
-                  f"{m.f['sndr_db']:.3f} dB", file=sys.stderr)
-            sys.exit(1)
+    if o.draws == bench.DRAWS and abs(at2[1] - checks[m.corner][0]) > 1e-9:
+        print(f"error: the sweep's -2 dBFS figure {at2[1]:.4f} dB is not the check's {checks[m.corner][0]:.4f} dB",
+              file=sys.stderr)
+        sys.exit(1)
     lo = np.array([r for r in rows if -60 <= r[0] <= -20])
     if len(lo) < 2:
         print("error: fewer than two amplitudes between -60 and -20 dBFS: no dynamic range", file=sys.stderr)
@@ -128,8 +143,9 @@ def main():
             ("peak_sndr_3sigma_db", peak[1]), ("peak_at_dbfs", peak[0]),
             ("sndr_3sigma_at_m2dbfs_db", at2[1]), ("sndr_median_at_m2dbfs_db", at2[2]),
             ("dr_db", dr), ("slope_db_per_db", slope)]
-    if check is not None:
-        figs.append(("check_vs_bench_db", check))
+    for c, (q, dq) in sorted(checks.items()):
+        figs.append((f"check_{c}_printed_db", models[c].f["sndr_db"]))
+        figs.append((f"check_{c}_rebuilt_minus_printed_db", dq))
     os.makedirs(o.out, exist_ok=True)
     with open(os.path.join(o.out, "model_sndr_amp.txt"), "w") as f:
         f.write(f"# the model's SNDR against input amplitude at {m.corner} (model run {m.d})\n# {stamp}\n")
