@@ -677,7 +677,8 @@ def plot_trim(rows, models, out, stamp):
     for r in rows:
         c = col.get(r["corner"], "k")
         ls = styles[folders.index(os.path.dirname(os.path.dirname(os.path.dirname(r["run"])))) % len(styles)]
-        src = os.path.basename(os.path.dirname(os.path.dirname(os.path.dirname(r["run"]))))
+        src = os.path.basename(os.path.dirname(os.path.dirname(os.path.dirname(r["run"])))) + (
+            f", {r['label']}" if r["label"] else "")
         a1.plot(r["codes"], r["g_rs"], "o" if ls == "-" else "^", ms=3, color=c, mfc="none" if ls != "-" else c,
                 label=f"ra_store {r['corner']} ({src})")
         if r["corner"] not in laws:
