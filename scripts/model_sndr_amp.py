@@ -181,8 +181,9 @@ def main():
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, loc="upper left")
     ax.set_title(f"model at {m.corner}: {o.draws} CDAC draws, 16384 words, 1031 Hz", fontsize=9)
-    fig.text(0.01, 0.005, f"model run {mvt.short(m.d)}\n{stamp}", fontsize=5.5, family="monospace")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.text(0.01, 0.005, f"model run {mvt.short(m.d)}\n" + stamp.replace("; commit", "\ncommit"), fontsize=5.5,
+             family="monospace")
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
     fig.savefig(os.path.join(o.out, "model_sndr_amp.png"), dpi=110)
     plt.close(fig)
 
