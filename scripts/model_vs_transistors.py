@@ -654,7 +654,8 @@ def plot_sine(rows, models, out, stamp):
                 ax.set_xlabel(names[i], fontsize=8)
         if r is rows[0] or ("ens_ra" in r and not any("ens_ra" in q for q in rows[:rows.index(r)])):
             ax_row[0].legend(fontsize=6, loc="upper left")
-    note = [stamp, "128-word -2 dBFS 4 kHz sine, benches/sine_post.py's analysis; model: nominal caps, no noise."]
+    note = [stamp, "128-word -2 dBFS 4 kHz sine, benches/sine_post.py's analysis; model: nominal caps with C_o in the "
+                   "share, no noise, the run's trim code."]
     note += [f"{r['label'] or '-'} {r['corner']}: {short(r['run'])}" for r in rows]
     note += ["models: " + ", ".join(short(m.d) for m in models.values())]
     footnote(fig, note)
