@@ -714,3 +714,34 @@ inputs (A of sg13g2_nor2b_1) after.
   converter's figures are 14-point fits; the model's store runs use ideal 16 Cu top plates). Fix: not
   made; the sndr row's model uses its own G0 and the worse neighbouring code (+1.9 % at tt), which
   the converter's +0.2 .. +0.6 % does not contradict but does not confirm either.
+- scripts/model_vs_transistors.py and model_sndr_amp.py stopped on the model runs of ba9d683 with
+  "g0 printed 11.2074 but read back 11.3977". Cause: they rebuilt G0 as C_S / C_LF, but since ba9d683
+  the bench aims at G0 = C_S / (C_LF + C_o1 - C_ok) and shares (Cr + C_o). Fix: both scripts read Cr1,
+  Cr_k, C_o1 and C_ok from cs.log, share (Cr + C_o), and replay the bench's trim search and worse
+  neighbour. They also check g0, g0_caps, C_o, Cr, loop_gain_err_fit_pct, a1 and a2 against the run,
+  and reject a run of the older bench by name. model_sndr_amp.py now rebuilds every given run's
+  -2 dBFS figure with 1000 draws: tt / ss_cold / ff_hot are within 0.00005 dB.
+- The item above on G0 (11.432 from the model bench against 11.086 from the dc runs' share) is
+  explained. dc_post.py's share_g0 is 2 / k1 = 2 C_S / (Cr1 + C_o1), not G0: the model gives 11.219 at
+  tt. It is also read from stored voltages 10 ns before each store ends, while the store is still
+  rising, which makes it about 1 % low. Read again from the same wave.txt on the held plates (5 ns before
+  Cr1's next share), it is 11.200 at all three tt inputs, within 0.2 % of the model. The loop's gain at
+  DC is a product in which the read time cancels: +0.18 .. +0.59 % against the model's +0.50 % at code
+  13. Both now calibrate to 13. Fix: none in the benches (not to be changed here). The comparison
+  trusts the model bench's C_S (the coefficient bench's step agrees within 0.01 %), its C_o, and the
+  converter's loop_dc_err_pct and held re-read. It does not use share_g0 as G0.
+- At ss_cold the dc runs' loop gain at DC reads +4.88 / -0.48 / +4.89 % at -0.6 / 0.03 / 0.6 V, with
+  the same trim (24) and the same stored gain (11.107 .. 11.108 held) in all three. Cause: the 14-point
+  fit of k1 and k2 with the RA compressing 3.7 %; 2 / k1 moves alike (10.67 against 11.19). Fix: none
+  here. The comparison reads that figure at ss_cold as not a measurement of the loop, and the 0.03 V run
+  (-0.5 %, 2 / k1 at the model's 11.204) as the self-consistent one.
+- Two disagreements on the final cells are not traced. At ss_cold the converter's stored gain is 2.6 %
+  under the model's fitted gain at code 24, yet it calibrated above the model's probe (24 against 23).
+  At ff_hot it is 1.8 .. 2.4 % above the model at code 12, and the loop gain at DC is +1.7 .. +2.3 %
+  against -0.5 %. (build/ds/dc_sf and dc_tt in /work/main, nominal devices, drawn core extracted.)
+- The final-cell sines (build/s7, ra and ra_trim schematics) cannot be compared at their trim code
+  with the model's extracted RA. ra_store on those cells (build/ds/rs) stores 4.6 % less than the
+  extracted RA at tt and ff_hot near the trim, and 1.2 % less at ss_cold. Fix: the script takes the
+  run's own gain from ra_store (`--sine DIR%RSDIR`). With it, tt16 (TEST 01, trim 16) and ff (TEST 00,
+  trim 17) lie inside the model's spread for h2 and the SNDR estimate. ff's h3 (-64.3 dBc, 99th
+  percentile) and tt16's low rms (2nd) remain.
