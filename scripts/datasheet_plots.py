@@ -1,7 +1,7 @@
-"""The datasheet's curves (docs/datasheet.md), drawn from the runs that made them.
+"""The datasheet's curves (docs/datasheet.md), drawn from the runs that made them: one command for all.
 
-    python3 scripts/datasheet_plots.py [--ra-store DIR] [--power DIR] [--dc DIR] [--model DIR]
-                                       [--sndr-amp FILE] [--out docs]
+    python3 scripts/datasheet_plots.py [--ra-store DIR..] [--power DIR] [--dc DIR..] [--model DIR..]
+                                       [--sine DIR..] [--out docs]
 
 Each option names a signoff output folder (`signoff sim/run ... --out DIR`); a curve whose runs are not
 given is not drawn, and a run that is given but unreadable stops the script. Each PNG carries the run's
@@ -11,15 +11,20 @@ folder in its title's footnote; docs/datasheet.md names the command and commit o
                    the residue amplifier's stored gain against trim code -> docs/ds_gain_vs_code.png
   --power DIR      a power run (signoff/nova_hush.toml power): the supply lines -> docs/ds_power.png
   --dc DIR..       dc runs (signoff/nova_hush_full.toml dc): mean word against vin -> docs/ds_dc.png
-  --model DIR      model runs (signoff/nova_hush.toml model): the output spectrum of the model at its
-                   worst corner -> docs/ds_spectrum.png
-  --sndr-amp FILE  the model's SNDR against input amplitude (model/sweep_amplitude.py's output)
-                   -> docs/ds_sndr_amp.png
+  --model DIR..    model runs (signoff/nova_hush.toml model): the output spectrum of the model at its
+                   worst corner -> docs/ds_spectrum.png; the model's SNDR against input amplitude at
+                   that corner (scripts/model_sndr_amp.py) -> docs/model_sndr_amp.png, .txt; and the
+                   model against the transistor runs given with --dc, --sine and --ra-store
+                   (scripts/model_vs_transistors.py) -> docs/model_vs_{dc,sine,trim}.png and
+                   build/cmp/model_vs_transistors.md
+  --sine DIR..     robustness sine runs (signoff/blocks.toml sine), for the comparison only
 """
 import argparse
 import glob
 import os
 import re
+import subprocess
+import sys
 
 import matplotlib
 
@@ -172,7 +177,7 @@ def main():
     ap.add_argument("--power")
     ap.add_argument("--dc", nargs="+")
     ap.add_argument("--model", nargs="+")
-    ap.add_argument("--sndr-amp")
+    ap.add_argument("--sine", nargs="+", default=[])
     ap.add_argument("--out", default="docs")
     o = ap.parse_args()
     if o.ra_store:
@@ -183,6 +188,15 @@ def main():
         dc_transfer(o.dc, o.out)
     if o.model:
         model_spectrum(o.model, o.out)
+        here = os.path.dirname(os.path.abspath(__file__))
+        subprocess.run([sys.executable, os.path.join(here, "model_sndr_amp.py"), "--model", *o.model,
+                        "--out", o.out], check=True)
+        cmp = [sys.executable, os.path.join(here, "model_vs_transistors.py"), "--model", *o.model,
+               "--out", o.out]
+        for flag, dirs in (("--dc", o.dc), ("--sine", o.sine), ("--ra-store", o.ra_store)):
+            if dirs:
+                cmp += [flag, *dirs]
+        subprocess.run(cmp, check=True)
 
 
 if __name__ == "__main__":
