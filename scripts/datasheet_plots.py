@@ -53,6 +53,8 @@ def runs(folders, bench):
     found = {}
     if isinstance(folders, str):
         folders = [folders]
+    # DIR[@label][#selection] as scripts/model_vs_transistors.py takes them: the folder alone here
+    folders = [f.partition("@")[0].partition("#")[0] for f in folders]
     dirs = [d for f in folders for d in sorted(glob.glob(os.path.join(f, "spec", bench, "*")))]
     folder = " ".join(folders)
     for d in dirs:

@@ -126,6 +126,21 @@ calibration: the drift then stays within about 1.5 %.
 ## Layout
 
 <!-- datasheet:layout -->
+The core is drawn in Magic by scripts with the kit's device generators, placement and straps by hand
+(layout/*.tcl, `make layout`), each block signed off on its own (DRC, LVS, extraction and one row;
+signoff run signoff/BLOCK.toml in CI's sign-off). The controller is placed and routed by ORFS (flow/,
+`make flow`). The CDAC, the switches, the comparator, the drivers, the bias and the top are not drawn
+yet (signoff/pending, layout_rest).
+
+| block | picture | size (um) | area (um2) | matching |
+|---|---|---|---|---|
+| loop-filter capacitors lf_caps | ![lf_caps](lf_caps_layout.png) | 210.78 x 271.54 | 57,235 | Cr1 centred, Cr2 and Cr3 either side, dummy ring, P and N mirrored; MIM units spaced and joined by metal; Cr1 : Cr2 : Cr3 within 0.121 % of 2 : 1 : 1 over 30 samples a corner (limit 0.2 %) |
+| residue amplifier ra | ![ra](ra_layout.png) | 54.00 x 78.73 | 4,252 | common-centroid input pair, interdigitated rhigh loads; input offset sigma 0.43 / 0.46 / 0.41 mV (tt / ss_cold / ff_hot, 30 samples; limit 0.5 mV) |
+| trim branch ra_trim | ![ra_trim](ra_trim_layout.png) | 112.82 x 39.50 | 4,456 | binary fingers interleaved with the fixed part and dummies; tail current at codes 0 and 31 against 16 within 0.158 to 1.012 % of the finger count (one of 90 values over the 1 % row: pending) |
+| controller (standard cells) | ![ctrl](ctrl_layout.png) | 121.3 x 121.3 (die) | 14,714 (die) | 449 cells; no flip-flop on the free clock |
+
+Block figures: the drawn blocks' own sign-off runs of 2026-12-20 (README, drawn core); the controller's
+from its flow bench (flow/flow.sh) of commit 5e85f8a, 2026-12-21.
 <!-- /datasheet:layout -->
 
 ## Open items
