@@ -104,22 +104,23 @@ is the one still over (pending ctrl_power_line); with the moderate-inversion pai
 
 ### Design runs of this commit
 
-Block benches (`signoff sim signoff/blocks.toml BENCH --corner C -j 1`, 2026-12-20, cells of this commit
-unless said; the residue amplifier's full sweeps ran in a scratch copy whose device lines equal this
-commit's, and the quick run at tt from the repository gave the same figures; the ra_store and ra_repeat rows
-but the droop were run before the Cr2/Cr3 store switches went from 2u to 4u, commit e301661, and not rerun):
+Block benches (`signoff sim signoff/blocks.toml BENCH --corner C -j 1`, cells of this commit; ra and
+ra_trim as schematics). The ra_store rows are the final cells' (`signoff sim -j 2 signoff/blocks.toml
+ra_store --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-21, the cells of commit e301661, unchanged since; within 0.07 % of compression and 0.2 % of
+the trim ends of the runs of 2026-12-20 before the Cr2/Cr3 store-switch change); the other rows are of
+2026-12-20 unless said:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ra_store: RA + bias power (uW) | 14.75 (13.99 + 0.76) | 8.61 | 28.92 |
-| ra_store: time constants in the store / settled fraction | 3.05 / 0.953 | 2.00 / 0.865 | 5.53 / 0.996 |
-| ra_store: stored gain at +-s, code 16 (small signal) | 11.02 (11.30) | 10.12 (10.47) | 10.91 (11.26) |
-| ra_store: stored gain extrapolated to full settling against DC | -0.17 % | +1.27 % | -1.81 % |
-| ra_store: compression at +-s | 2.45 % | 3.39 % | 3.10 % |
-| ra_store: trim ends against code 16 | -19.3 / +15.7 % | -20.7 / +17.5 % | -16.2 / +10.5 % |
-| ra_store: trim step (least .. largest), monotonic | 0.97 .. 1.29 %, yes | 1.11 .. 1.35 %, yes | 0.55 .. 1.15 %, yes |
+| ra_store: RA + bias power (uW) | 14.75 (13.99 + 0.76) | 8.61 (8.16 + 0.45) | 28.92 (27.47 + 1.45) |
+| ra_store: time constants in the store / settled fraction | 3.06 / 0.953 | 2.00 / 0.864 | 5.54 / 0.996 |
+| ra_store: stored gain at +-s, code 16 (small signal) | 11.03 (11.31) | 10.12 (10.49) | 10.91 (11.26) |
+| ra_store: stored gain extrapolated to full settling against DC | -0.12 % | +1.31 % | -1.74 % |
+| ra_store: compression at +-s | 2.45 % | 3.46 % | 3.11 % |
+| ra_store: trim ends against code 16 | -19.3 / +15.7 % | -20.7 / +17.4 % | -16.2 / +10.5 % |
+| ra_store: trim step (least .. largest), monotonic | 0.97 .. 1.29 %, yes | 1.09 .. 1.35 %, yes | 0.55 .. 1.15 %, yes |
 | ra_store: held tail gate, step at turn-on / left after a store (mV) | -0.23 / 0.02 | +0.26 / 0.01 | -0.92 / 0.02 |
-| ra_store: hold droop of Cr2 over two conversions (LSB) | | | 0.0021 (Cr2/Cr3 store switches 4u, commit e301661; 0.00074 at 2u) |
+| ra_store: hold droop of Cr2 over two conversions (LSB) | 0.00015 | 0.00016 | 0.0021 |
 | ra_repeat: first store against the 101st | -0.024 % | | |
 | ra_start: tail settled after a valid supply | | 9.14 us | |
 | ra_store, 8 mismatch samples: offset sigma; untrimmed gain at code 16 | 0.44 mV; -6.5 .. +3.6 % | | |
