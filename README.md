@@ -37,37 +37,41 @@ design documents); the review findings R1..R13 and where each is covered: `docs/
 ## Results
 
 <!-- results -->
-Figures from CI's sign-off in a clean clone of commit 613b58a (2026-12-21, 4028 s on 8 cores, drawn core extracted); each cell is the least .. greatest value over the row's samples and inputs at that corner (one value where the row runs once).
+Figures from CI's sign-off in a clean clone of commit 89ad237 (2026-12-21, 3249 s on 8 cores, empty HOME; drawn core extracted); each cell is the least .. greatest value over the row's samples and inputs at that corner (one value where the row runs once).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| RA gain after trim (%) | -3 to 3 | -0.7493 .. 0.9912 (8) | -1.995 .. 0.6341 (8) | -0.9276 .. 1.387 (8) | met at all 24 samples (23 within the plan's +-1.5 %), on the drawn core extracted |
+| RA gain after trim (%) | -3 to 3 | -0.7493 .. 0.9912 (8) | -1.995 .. 0.6341 (8) | -0.9276 .. 1.387 (8) | met at all 24 samples on the drawn core extracted |
 | calibration time (conversions) | <= 20 | 13 | 13 | 13 | met |
-| trim found (code) | - | 10 .. 18 (8) | 20 .. 29 (8) | 9 .. 18 (8) | reported (pending ss_trim_centre) |
-| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | -0.0425 .. 0.025 (18) | -0.0875 .. 0.025 (18) | -0.0875 .. -0.025 (18) | not run in CI (time): tt and ss_cold from the whole sign-off of commit c00010a (before the comparator's watch), ff_hot from its 18 runs with the watch (commit 7b1de04, schematics of ra and ra_trim), all within the row; not rerun on the final cells (pending nova_hush:spec:dc_error) |
-| SNDR at -2 dBFS, model (dB) | >= 70 | - | - | - | no bench yet (pending) |
-| power at 1.2 V, 27 C (uW) | <= 25 | 24.14 | - | - | met (VDDA 14.76, comparator 1.21, drivers 1.15, VREFP 3.87, controller 3.15) |
-| loop-filter coefficients, model vs transistors (%) | <= 2 | - | - | - | no bench yet (pending) |
+| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | - | - | - | not run in CI (time); the final cells with nominal devices: -0.025 / -0.0425 / -0.0375 LSB at vin -0.6 / 0.03 / 0.6 V at each corner (signoff sim -j 2 signoff/nova_hush_full.toml dc --samples 0, 2026-12-21); with mismatch only older runs (pending nova_hush:spec:dc_error) |
+| SNDR at -2 dBFS, model (dB) | >= 70 | 74.73 | 71.44 | 73.26 | met: worst corner ss_cold (model bench: CDAC mismatch at the 3-sigma draw of 1000, the worse neighbouring trim code) |
+| power at 1.2 V, 27 C (uW) | <= 25 | 24.1 | - | - | met (VDDA 14.76, comparator 1.21, drivers 1.15, VREFP 3.87, controller 3.12 as placed and routed) |
+| loop-filter coefficients, model vs transistors (%) | <= 2 | 0.1332 | 0.3261 | 0.3793 | met (the plates' own capacitance in the model's share) |
 | controller bench (failures) | 0 | 0 | - | - | met |
-| controller setup slack (ns) | >= 0 | - | - | - | no flow yet (pending) |
-| controller hold slack (ns) | >= 0 | - | - | - | no flow yet (pending) |
-| stretch: SNDR, model (dB) | >= 76 | - | - | - | no bench yet (pending) |
+| controller setup slack (ns) | >= 0 | 7.26 | - | - | met (slow 7.26, fast 8.79 ns) |
+| controller hold slack (ns) | >= 0 | 0.096 | - | - | met (slow 0.33, fast 0.096 ns) |
+| stretch: SNDR, model (dB) | >= 76 | 74.73 | 71.44 | 73.26 | missed at every corner (pending sndr_stretch) |
 | stretch: comparator offset (mV, values; sigma in the state) | sigma <= 4 | - | - | - | met: sigma 1.044 mV of 30 samples |
-| reported: RA gain before trim, code 16 (%) | none | -2.783 .. 7.797 (8) | -14.25 .. -4.725 (8) | 1.106 .. 8.678 (8) | reported (plan R3: 3 sigma <= 10 %; pending untrimmed_spread); from the final CI run on, in the whole sign-off only |
+| reported: RA gain before trim, code 16 (%) | none | - | - | - | not run in CI: whole sign-off only (last figures: CI's sign-off of 613b58a, -2.78 .. +7.80 / -14.25 .. -4.72 / +1.11 .. +8.68 %; pending untrimmed_spread) |
 <!-- /results -->
 
-CI's sign-off, final run: `bash .ci/run` in a clean clone of commit 5359bf1 (2026-12-21, 8 cores, empty
-HOME) took 2991 s (49.9 minutes) and ended `SIGNOFF OPEN nova_hush` (open: dc_error not run in CI, sndr, lf_coefficients, ctrl setup and hold slack, all pending). It runs every row's bench but dc_error's and the reported
-stretch row ra_gain_untrimmed's (both in signoff/nova_hush_full.toml, outside CI). Its cells equal those
-of the table's run (commit 613b58a, which still ran the untrimmed bench and took 4028 s, 67 minutes,
-over the plan's 60: with the comparator's step-control watch the untrimmed runs took 10 to 11 minutes
-each with eight sharing the machine). Its cal runs gave the same figures as the table's run, sample by sample, and its power run 24.14 uW. The block configurations in both runs: lf_caps and ra
-SIGNOFF PASS, ra_trim SIGNOFF OPEN (its ratio row, pending). The converter simulates the drawn core
-extracted (ra and ra_trim on the project's own extraction with the fingers merged, lf_caps as signoff
-extracts it), with the comparator's step-control watch (design review F4) and Cr2/Cr3's 4u store
-switches (cal_aim). The dc row's figures are the whole sign-off's of commit c00010a at tt and ss_cold and
-the 18 ff_hot runs of commit 7b1de04 with the watch (schematics of ra and ra_trim); the dc bench has not
-been run on the final cells.
+CI's sign-off: `bash .ci/run` in a clean clone of commit 89ad237 (2026-12-21, 8 cores, empty HOME) took
+3249 s (54.2 minutes) and ended `SIGNOFF OPEN nova_hush`: 8 of its 9 binding items met, the one open
+being dc_error, whose bench CI does not run (pending). The block configurations: lf_caps and ra SIGNOFF
+PASS, ra_trim SIGNOFF OPEN (its ratio row at one sample of 90, pending). The commits after 89ad237 change
+only documentation, scripts outside the sign-off and the pending list's reasons. The converter's rows
+are judged with the drawn core extracted (lf_caps as signoff extracts it, ra and ra_trim on the
+project's own extraction, fingers merged) and the other seven blocks as schematics; signoff's table
+therefore says "met on the schematic" (those blocks are not drawn: pending layout_rest). CI's sign-off
+runs every row's bench but dc_error's and the reported stretch row ra_gain_untrimmed's (both in
+signoff/nova_hush_full.toml, outside CI): with them it would take about two and a half hours.
+
+The model bench (sndr): its own transistor runs at each corner took 228 to 283 s and the model over 1000
+CDAC draws of 16384 words 28 to 33 s (CI's run). In-band lines at -2 dBFS (dBc, CI's run; tt / ss_cold /
+ff_hot): CDAC mismatch harmonics at the 3-sigma draw -77.1 at each; quantization leaked by the loop's
+gain error at the worse neighbouring code -78.0 / -73.4 / -75.7; noise (kT/C, the RA's .noise; an
+estimate) -95.3 / -94.9 / -94.8; the ideal loop's floor 92.1 dB. The model and its parameters:
+docs/model.md; the model against the transistor converter's own benches: docs/model-vs-transistors.md.
 
 ### Unit capacitor (design review F6)
 
@@ -219,23 +223,25 @@ calibration: the trimmed gain drifts by about 0.04 % a degree (converter-level d
 
 
 Tools the project needs on PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim and
-`ngspice vlnggen`, Verilator, Icarus Verilog, Yosys (read_slang built in), OpenSTA (`sta`), Python 3.11
-with the packages in `requirements.txt`, and the IHP SG13G2 kit under `$PDK_ROOT`.
+`ngspice vlnggen`, Verilator, Icarus Verilog, Yosys (read_slang built in), OpenSTA (`sta`), OpenROAD with
+ORFS under `$FLOW_HOME`, Magic, KLayout, Python 3.11 with the packages in `requirements.txt`, and the IHP
+SG13G2 kit under `$PDK_ROOT`.
 
     make build   # the controller as a d_cosim library: build/cosim/ctrl_cosim.so
-    make demo    # the converter at tt on 0.03 V: calibration, the trim found and the first words
+    make demo    # the converter at tt on 0.03 V: calibration, the trim found and the first words (about 6 to 15 minutes)
     make layout  # the drawn blocks from their Magic scripts: build/layout/{lf_caps,ra,ra_trim}.gds
     make png     # the layout pictures in docs/ (KLayout)
-    make test    # CI's sign-off: signoff run signoff/{lf_caps,ra,ra_trim}.toml, then signoff/nova_hush.toml
+    make flow    # the controller placed and routed (ORFS), its slack, flip-flops and power: about 4 minutes
+    make test    # CI's sign-off: signoff run signoff/{lf_caps,ra,ra_trim}.toml, then signoff/nova_hush.toml (about 55 minutes)
     make signoff-full  # the whole sign-off with the dc and untrimmed benches (signoff/nova_hush_full.toml), outside CI
 
-CI's sign-off (`.ci/run`, which runs `make test`) took 2991 s (49.9 minutes) in a clean clone of commit 5359bf1 with an
-empty HOME on 8 cores (2026-12-21). The whole sign-off (`make signoff-full`) adds the dc bench's 54 runs
-(about 70 minutes of the machine before the comparator's step-control watch, more with it) and the
-untrimmed bench's 24 (about 30 minutes of the machine with the watch); it was last run whole on commit
-c00010a, about two hours (design review F5; pending ci_time, sim_time, nova_hush:spec:dc_error).
+CI's sign-off (`.ci/run`, which runs `make test`) took 3249 s (54.2 minutes) in a clean clone of commit
+89ad237 with an empty HOME on 8 cores (2026-12-21). The whole sign-off (`make signoff-full`) adds the dc
+bench's 54 runs and the untrimmed bench's 24 (about 100 minutes of the machine with the comparator's
+step-control watch); it was last run whole on commit c00010a, about two hours (design review F5;
+pending sim_time and nova_hush:spec:dc_error).
 
-`make demo` on 2026-12-20 with the first cut's cells (commit 58bcf0f; not rerun on this commit's cells), tt, vin = 0.03 V: reset released at 3.06 us, CAL_DONE
+`make demo` on 2026-12-20 with the first cut's cells (commit 58bcf0f; the same bench on the final cells gave -0.0425 LSB at trim 13, 2026-12-21, pending dc_error), tt, vin = 0.03 V: reset released at 3.06 us, CAL_DONE
 after 11 conversions, DVALID after 13, trim T = 15, first words 15 17 15 17 15 17 15 16 17 15 16 16 17 15
 16 16, mean 15.938 against the ideal 15.980.
 
