@@ -34,6 +34,7 @@ import numpy as np  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+MARKS = ["o", "s", "^"]
 LSB = 2 * 1.0 / 32
 
 
@@ -137,10 +138,12 @@ def dc_transfer(folder, out):
         if not m or "err_lsb" not in v:
             raise SystemExit(f"datasheet_plots: {name} gives no vin or err_lsb")
         vin = float(m.group(1))
-        a1.plot([vin], [vin / LSB + 15.5 + v["err_lsb"]], "o", color=COLOURS.get(c), ms=4)
-        a2.plot([vin], [v["err_lsb"]], "o", color=COLOURS.get(c), ms=4)
-    for c in CORNERS:
-        a2.plot([], [], "o", color=COLOURS[c], label=c)
+        k = CORNERS.index(c)
+        dx = 0.03 * (k - 1)                 # the corners side by side where their figures coincide
+        a1.plot([vin + dx], [vin / LSB + 15.5 + v["err_lsb"]], MARKS[k], color=COLOURS.get(c), ms=4)
+        a2.plot([vin + dx], [v["err_lsb"]], MARKS[k], color=COLOURS.get(c), ms=4)
+    for k, c in enumerate(CORNERS):
+        a2.plot([], [], MARKS[k], color=COLOURS[c], label=f"{c} (shifted {30 * (k - 1):+d} mV in x)")
     a1.set_xlabel("vin (V)")
     a1.set_ylabel("mean of 16 words")
     a1.grid(alpha=0.3)

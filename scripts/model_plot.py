@@ -1,4 +1,4 @@
-"""Spectrum of the model's words (docs/model_spectrum.png) from a model bench run's model_words.npz.
+"""Spectrum of the model's words (docs/ds_spectrum.png through scripts/datasheet_plots.py) from a model bench run's model_words.npz.
 
 Usage: python3 scripts/model_plot.py RUN_DIR [OUT.png]
 RUN_DIR is a model bench run folder (build/m_<corner>/spec/model/<corner>); the plot shows the 3-sigma
@@ -46,7 +46,7 @@ def plot(run, out, note=""):
 
 
 def main():
-    plot(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else "docs/model_spectrum.png")
+    plot(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else "docs/ds_spectrum.png")
 
 
 if __name__ == "__main__":

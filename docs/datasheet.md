@@ -11,6 +11,17 @@ come from transistor simulations of the converter or of its blocks. The plots ar
 `scripts/datasheet_plots.py` from the runs it names (committed PNGs in docs/).
 
 <!-- datasheet:summary -->
+| | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|
+| SNDR at -2 dBFS over 8 kHz, 3-sigma CDAC draw (dB) | 74.7 | **71.4** | 73.3 | >= 70 | *model*, CI's sign-off of commit 89ad237 (2026-12-21) |
+| SNDR, median CDAC draw (dB) | 78.1 | 72.9 | 75.9 | | *model*, same runs |
+| power at 1.2 V, 27 C (uW) | 24.10 | | | <= 25 | power bench, CI's sign-off of commit 89ad237 (2026-12-21) |
+| RA gain after the start-up trim (%), 8 samples a corner | -0.75 .. +0.99 | -1.99 .. +0.63 | -0.93 .. +1.39 | -3 .. +3 | cal bench, drawn core extracted, CI's sign-off of commit 89ad237 (2026-12-21) |
+| conversions from reset to valid words | 13 | 13 | 13 | <= 20 | cal bench, same runs |
+| DC error, mean of 16 words at -0.6 / 0.03 / 0.6 V (LSB) | -0.025 / -0.043 / -0.038 | the same | the same | +-0.5 | dc bench, nominal devices, 2026-12-21 (not in CI; with mismatch see the rows) |
+| loop-filter coefficients, model against transistors (%) | 0.13 | 0.33 | 0.38 | <= 2 | coef bench, CI's sign-off of commit 89ad237 (2026-12-21) |
+| controller: setup / hold slack (ns), slow and fast Liberty | 7.26 / 0.096 | | | >= 0 | flow bench, CI's sign-off of commit 89ad237 (2026-12-21) |
+| comparator offset sigma (mV), 30 samples | 1.04 | | | <= 4 (stretch) | compos, CI's sign-off of commit 89ad237 (2026-12-21) |
 <!-- /datasheet:summary -->
 
 ## What it is
@@ -96,22 +107,116 @@ the loop's gain at DC is therefore G (C_LF + C_o1 - C_ok) / C_S, and the trim's 
     G0 = C_S / (C_LF + C_o1 - C_ok)        (C_S / C_LF without the plates' own capacitance)
 
 <!-- datasheet:g0table -->
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cu (pF), an AC run of one unit | 1.300 | 1.430 | 1.171 |
+| C_S from the half-LSB unit's step (pF) | 29.73 | 32.59 | 26.88 |
+| C_p = C_S - 22 Cu (pF) | 1.123 | 1.137 | 1.114 |
+| Cr1 / Cr_k as drawn (pF) | 5.211 / 2.606 | 5.729 / 2.865 | 4.694 / 2.347 |
+| C_o1 / C_ok, the outer plates' own (fF) | 98.8 / 50.3 | 98.9 / 50.4 | 98.6 / 50.2 |
+| G0 = C_S / C_LF, capacitor ratios with C_p | 11.43 | 11.40 | 11.48 |
+| G0 with the plates' own capacitance (the trim's target) | 11.22 | 11.21 | 11.24 |
+
+From the model bench's own runs in CI's sign-off of commit 89ad237 (2026-12-21) (benches/model.py, deck cs; nominal devices). The coefficient
+bench's step inside the converter transient gives C_p 1.11 / 1.10 / 1.09 pF (same run). The calibration
+does not need G0's value: it sets the charge Cr1 and Cr2 give back against three units of the DAC, so
+whatever the capacitors are, it trims to G (Cr1 + C_o1 + Cr2 + C_o2) / C_S = 3 at +-s, which is G = G0
+with the plates' own capacitance (architecture, "Start-up calibration").
 <!-- /datasheet:g0table -->
 <!-- /datasheet:g0 -->
 
 ## Specification rows
 
 <!-- datasheet:rows -->
+Every row of the specification with its figure at each corner, from CI's sign-off of commit 89ad237 (2026-12-21) (`bash .ci/run` in a clean
+clone, 3249 s on 8 cores) unless said. The converter's rows simulate the drawn core extracted (lf_caps,
+ra, ra_trim) and the other blocks' schematics.
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| RA gain after trim, on extracted transistors (%) | -3 .. 3 | -0.75 .. +0.99 (8) | -1.99 .. +0.63 (8) | -0.93 .. +1.39 (8) | CI, cal; 23 of 24 within the plan's +-1.5 % |
+| calibration time (conversions) | <= 20 | 13 (8) | 13 (8) | 13 (8) | CI, cal |
+| DC error, mean of 16 words (LSB) | -0.5 .. 0.5 | -0.0425 .. -0.025 (3) | -0.0425 .. -0.025 (3) | -0.0425 .. -0.025 (3) | `signoff sim -j 2 signoff/nova_hush_full.toml dc --corner C --samples 0 --at vin=-0.6,0.03,0.6`, nominal devices, final cells, 2026-12-21; with 6 mismatch samples only older cells: -0.0425 .. +0.025 (tt), -0.0875 .. +0.025 (ss_cold; commit c00010a), -0.0875 .. -0.025 (ff_hot; commit 7b1de04). Not in CI (time; pending) |
+| SNDR at -2 dBFS, model (dB) | >= 70 | 74.73 | 71.44 | 73.26 | CI, model |
+| power at 1.2 V, 27 C (uW) | <= 25 | 24.10 | | | CI, power |
+| loop-filter coefficients (%) | <= 2 | 0.133 | 0.326 | 0.379 | CI, coef |
+| controller bench (failures) | 0 | 0 | | | CI, ctrl (326 checks, every TEST mode, a reset mid-search) |
+| controller setup / hold slack (ns) | >= 0 | 7.26 / 0.096 | | | CI, flow (slow 7.26 / 0.325, fast 8.79 / 0.096) |
+| stretch: SNDR, model (dB) | >= 76 | 74.73 | 71.44 | 73.26 | CI, model: **not met** |
+| stretch: comparator offset sigma (mV) | <= 4 | 1.044 (30) | | | CI, compos |
+| reported: RA gain before trim, code 16 (%) | none | -2.78 .. +7.80 (8) | -14.25 .. -4.72 (8) | +1.11 .. +8.68 (8) | CI's sign-off of commit 613b58a (the same cells; now in the whole sign-off only) |
+
+Unmet: the stretch SNDR (76 dB) at every corner. The loop's gain at DC at the worse neighbouring trim code
+ends 1.6 / 3.5 / 2.2 % above 1 (model bench), because the search aims the chord gain at +-s while the
+residues, spread over +-s, see about 2c/5 more (c the RA's compression at +-s: 2.6 / 3.7 / 3.4 %), and the
+leaked quantization noise (-78.0 / -73.4 / -75.7 dBc) adds to the CDAC's mismatch distortion at its
+3-sigma draw (-77.1 dBc). Open items are listed in signoff/pending.
 <!-- /datasheet:rows -->
 
 ## Curves
 
 <!-- datasheet:curves -->
+All curves are drawn by `python3 scripts/datasheet_plots.py --ra-store build/ds/rs --power
+$CI --dc build/ds/dc_tt build/ds/dc_sf --model $CI --sine build/s7/tt16@647edb3 build/s7/ff@647edb3 ...`
+with $CI = the sign-off folder of CI's sign-off of commit 89ad237 (2026-12-21) (build/signoff/nova_hush of its clean clone); each PNG names its
+runs in a footnote. 9 minutes on one core (the comparison's 400 phases and the amplitude sweep's 1000
+draws a point dominate).
+
+**Output spectrum** at -2 dBFS, 1031 Hz, 16384 words, on the model at the worst corner (ss_cold), the
+3-sigma and the median CDAC draw (*model*, CI's run):
+
+![spectrum](ds_spectrum.png)
+
+**SNDR against input amplitude** at ss_cold (*model*, 1000 CDAC draws a point, the 3-sigma draw and the
+median): 71.4 dB at -2 dBFS, the peak 72.4 dB at -1 dBFS; at 0 dBFS the loop overloads (40 dB);
+dynamic range 73.5 dB. The input range for the SNDR row is up to -1 dBFS.
+
+![SNDR against amplitude](model_sndr_amp.png)
+
+**Gain against trim code** at three corners (transistors: ra_store, the RA with ra_trim and ra_bias
+storing +-s into lf_caps; ra and ra_trim as schematics, nominal devices; `signoff sim -j 2
+signoff/blocks.toml ra_store --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-21, the final cells):
+monotonic; steps 0.97 .. 1.29 % (tt), 1.09 .. 1.35 % (ss_cold), 0.55 .. 1.15 % (ff_hot) of the code-16
+gain; ends against code 16 -19.3 / +15.7, -20.7 / +17.4, -16.2 / +10.5 %. The drawn core as extracted
+stores about 4.6 % more than these schematics at tt and ff_hot (docs/model-vs-transistors.md); the
+calibration absorbs it.
+
+![gain against code](ds_gain_vs_code.png)
+
+**DC transfer** after calibration (transistors: dc bench, mean of 16 words at each input, nominal
+devices, the final cells, 2026-12-21; runs build/ds/dc_tt and build/ds/dc_sf):
+
+![DC transfer](ds_dc.png)
+
+**Model against transistors** on the benches' own inputs (scripts/model_vs_transistors.py;
+docs/model-vs-transistors.md): the model's mean of 16 words equals the converter's in 8 of the 9 final-cell
+dc runs and differs by 1/16 LSB in the ninth (aim 0.25 LSB); every robustness-sine run at tt and ff_hot lies
+within the model's spread over the sine's phase with no even-order term, so the converter makes no
+second harmonic the 128-word run can see (design review F7); the gain against trim code as the model's law
+gives it matches the extracted core's ra_store within 0.1 % at the codes the model measured.
+
+![model against dc](model_vs_dc.png) ![model against sine](model_vs_sine.png)
 <!-- /datasheet:curves -->
 
 ## Power
 
 <!-- datasheet:power -->
+At 1.2 V, 27 C, 512 kS/s, averaged over 32 normal conversions of a -2 dBFS 8 kHz sine after the first
+valid word (power bench, CI's sign-off of commit 89ad237 (2026-12-21)): **24.10 uW** (limit 25).
+
+| line | uW | plan (uW) |
+|---|---|---|
+| VDDA: residue amplifier, trim, bias | 14.76 | 12 + 1 (lines set for C_DAC near 16 pF; at Cu = 1.3 pF the RA's line gives way) |
+| comparator (VDDC) | 1.21 | 1.5 |
+| switch drivers (VDDD) | 1.15 | 1.5 |
+| reference VREFP (charge of the CDAC) | 3.87 | 3.5 |
+| VCM, VCMT (absorb on average; counted 0) | 0 | |
+| controller, placed and routed, this run's activity (synthesised: 2.68) | 3.12 | 2.5 |
+
+![power](ds_power.png)
+
+The RA draws 8.6 uW at ss_cold and 28.9 uW at ff_hot (its bias follows gm R_L; ra_store, 2026-12-21): the
+power row is stated at 1.2 V and 27 C only.
 <!-- /datasheet:power -->
 
 ## Gain drift after trim
@@ -137,10 +242,10 @@ yet (signoff/pending, layout_rest).
 | loop-filter capacitors lf_caps | ![lf_caps](lf_caps_layout.png) | 210.78 x 271.54 | 57,235 | Cr1 centred, Cr2 and Cr3 either side, dummy ring, P and N mirrored; MIM units spaced and joined by metal; Cr1 : Cr2 : Cr3 within 0.121 % of 2 : 1 : 1 over 30 samples a corner (limit 0.2 %) |
 | residue amplifier ra | ![ra](ra_layout.png) | 54.00 x 78.73 | 4,252 | common-centroid input pair, interdigitated rhigh loads; input offset sigma 0.43 / 0.46 / 0.41 mV (tt / ss_cold / ff_hot, 30 samples; limit 0.5 mV) |
 | trim branch ra_trim | ![ra_trim](ra_trim_layout.png) | 112.82 x 39.50 | 4,456 | binary fingers interleaved with the fixed part and dummies; tail current at codes 0 and 31 against 16 within 0.158 to 1.012 % of the finger count (one of 90 values over the 1 % row: pending) |
-| controller (standard cells) | ![ctrl](ctrl_layout.png) | 121.3 x 121.3 (die) | 14,714 (die) | 449 cells; no flip-flop on the free clock |
+| controller (standard cells) | ![ctrl](ctrl_layout.png) | 121.3 x 121.3 (die) | 14,713 (die; core 7,145) | 449 cells; no flip-flop on the free clock |
 
 Block figures: the drawn blocks' own sign-off runs of 2026-12-20 (README, drawn core); the controller's
-from its flow bench (flow/flow.sh) of commit 5e85f8a, 2026-12-21.
+from its flow bench (flow/flow.sh) in CI's sign-off of commit 89ad237 (the picture: make ctrl-png on the same flow, commit 5e85f8a).
 <!-- /datasheet:layout -->
 
 ## Open items

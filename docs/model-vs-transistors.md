@@ -6,6 +6,11 @@ at DC, the robustness sine's harmonics and SNDR, and ra_store's gain against tri
 run was made for this page. The model's parameters come from a model run (`signoff sim ... model`) of
 the same corner, and the transistor figures come from the benches' own run folders.
 
+The PNGs in docs/ (model_vs_dc.png, model_vs_sine.png, model_vs_trim.png, model_sndr_amp.png) were last
+drawn by `scripts/datasheet_plots.py` (docs/datasheet.md, Curves) from the model runs of CI's sign-off of
+commit 89ad237, which print the same figures as the runs of commit ba9d683 named below, and the same
+transistor runs.
+
 ## Method
 
 `scripts/model_vs_transistors.py` (its docstring gives every detail):
@@ -91,7 +96,7 @@ below names the error.
 
 Not used:
 
-- The final-cell sine at tt with calibration (build/s7/tt) was still running at 05:50 UTC.
+- The final-cell sine at tt with calibration (build/s7/tt) was stopped at its start (2026-12-21) in favour of the TEST 01 run at trim 16 and the ff_hot run; the calibrated tt sine on the final cells (trim 17, 69.6 dB) was made on commit e301661 and its folder was not kept, so it is not compared.
 - There is no final-cell sine at ss_cold.
 - The extracted ra_store at ff_hot (build/ds/rs_ff_hot) stopped at 04:46 UTC after 29 of the 32
   codes, so it is incomplete.

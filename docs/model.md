@@ -34,56 +34,55 @@ bins 0..4 are DC and its leakage). sndr_db is the 0.135 % quantile of the 1000 d
 
 ## Results
 
-`signoff sim -j 1 --out build/m_<corner> signoff/nova_hush.toml model --corner <corner>`, commit 17e2950,
-2026-12-21 (cells as nova_hush.toml lists them: lf_caps, ra, ra_trim drawn and extracted, the rest
-schematics). tt and ss_cold ran together (178 and 171 s wall), ff_hot alone (156 s), one thread each:
-125 to 146 s of transistor runs and 18 to 22 s for the model over 1000 draws x 16384 words. Commit
-b2e6bbe gave the same figures (it did not print the words' harmonics).
+The model bench in CI's sign-off of commit 89ad237 (2026-12-21; `bash .ci/run` in a clean clone, the three
+corners beside the other benches on 8 cores; cells as nova_hush.toml lists them: lf_caps, ra, ra_trim drawn
+and extracted, the rest schematics). The same bench run alone at commit ba9d683 gave the same figures.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| **sndr_db, 3-sigma draw (dB)** | **74.24** | **72.56** | **72.82** |
-| sndr_median_db | 77.00 | 74.59 | 74.77 |
-| worst of 1000 draws | 74.05 | 72.29 | 72.74 |
+| **sndr_db, 3-sigma draw (dB)** | **74.73** | **71.44** | **73.26** |
+| sndr_median_db | 78.06 | 72.91 | 75.88 |
+| worst of 1000 draws | 74.43 | 71.42 | 72.84 |
 | sndr_ideal_db (ideal loop: the measurement's floor) | 92.12 | 92.12 | 92.12 |
-| quantization leakage, worse neighbour's chord gain alone, linear RA (dBc) | -83.85 | -85.22 | -81.32 |
-| quantization leakage and cubic, the RA as stored (dBc) | -78.24 | -74.47 | -75.76 |
-| CDAC mismatch harmonics 2..8, 3-sigma / median draw (dBc) | -77.08 / -87.73 | -77.08 / -87.78 | -77.08 / -87.77 |
-| the words' own h2 / h3, median draw (dBc, +-4 bins with the floor in them) | -93.3 / -89.0 | -90.5 / -87.3 | -90.8 / -87.8 |
-| noise in band: sampling / detach / store / total (dBc) | -103.9 / -106.9 / -96.3 / -95.3 | -104.7 / -107.6 / -95.7 / -94.9 | -102.8 / -105.8 / -95.9 / -94.8 |
+| quantization leakage, worse neighbour's chord gain alone, linear RA (dBc) | -85.99 | -79.39 | -83.31 |
+| quantization leakage and cubic, the RA as stored (dBc) | -78.04 | -73.38 | -75.67 |
+| CDAC mismatch harmonics 2..8, 3-sigma / median draw (dBc) | -77.11 / -87.80 | -77.06 / -87.77 | -77.10 / -87.75 |
+| the words' own h2 / h3, median draw (dBc) | -94.6 / -89.7 | -88.5 / -86.3 | -91.8 / -88.4 |
+| noise in band: sampling / detach / store / total (dBc) | -103.9 / -106.9 / -96.3 / -95.3 | -104.7 / -107.6 / -95.6 / -94.9 | -102.8 / -105.8 / -96.0 / -94.8 |
 | s, the half-LSB unit's step at the top plates (mV) | 21.87 | 21.93 | 21.78 |
-| Cu (pF) / C_S (pF) / C_p (pF) | 1.300 / 29.73 / 1.123 | 1.430 / 32.59 / 1.137 | 1.171 / 26.88 / 1.114 |
-| G0 | 11.432 | 11.398 | 11.476 |
-| trim code found / its chord gain error (%) | 15 / -0.02 | 25 / -0.21 | 17 / +0.41 |
-| neighbours' chord gain error, code - 1 / code + 1 (%) | -1.25 / +0.92 | -1.42 / +0.71 | -0.43 / +1.18 |
-| worse neighbour used / loop gain at DC with the fitted gains (%) | 16 / +1.94 | 26 / +2.72 | 18 / +2.64 |
-| compression at +-s (%) / G2 / G1 | 2.57 / 1.0005 | 3.68 / 0.9954 | 3.62 / 1.0006 |
-| stored at 2s / 4s / 10s (mV; the cubic at 2s) | 451 / 594 / 666 (460) | 430 / 526 / 554 (441) | 415 / 519 / 620 (445) |
+| Cu / C_S / C_p (pF) | 1.300 / 29.73 / 1.123 | 1.430 / 32.59 / 1.137 | 1.171 / 26.88 / 1.114 |
+| Cr1 / Cr_k (pF); C_o1 / C_ok (fF) | 5.211 / 2.606; 98.8 / 50.3 | 5.729 / 2.865; 98.9 / 50.4 | 4.694 / 2.347; 98.6 / 50.2 |
+| G0 with the plates' own capacitance (C_S / C_LF) | 11.223 (11.432) | 11.207 (11.398) | 11.243 (11.476) |
+| trim code found / its chord gain error (%) | 13 / -0.50 | 24 / +0.25 | 14 / -0.01 |
+| neighbours' chord gain error, code - 1 / code + 1 (%) | -1.81 / +0.59 | -0.53 / +1.49 | -0.89 / +0.89 |
+| worse neighbour used / loop gain at DC with the fitted gains (%) | 14 / +1.61 | 25 / +3.47 | 15 / +2.24 |
+| compression at +-s (%) / G2 / G1 | 2.57 / 1.0005 | 3.66 / 0.9957 | 3.38 / 1.0006 |
+| stored at 2s / 4s / 10s (mV; the cubic at 2s) | 442 / 589 / 660 (449) | 426 / 525 / 553 (436) | 411 / 520 / 620 (437) |
 | gain after the +-10s overload against before (%) | +0.11 | +0.03 | +0.21 |
-| a1 / a2 (fitted gains) | 2.040 / -1.020 | 2.045 / -1.018 | 2.054 / -1.028 |
+| a1 / a2 (fitted gains) | 2.034 / -1.018 | 2.061 / -1.027 | 2.047 / -1.024 |
 | RA offset / comparator offset, nominal devices (mV) | 0.008 / 0.001 | 0.003 / 0.001 | 0.015 / 0.001 |
 | rhigh's noise against 4kTR | 1.0001 | 1.0002 | 1.0001 |
-| noise: sampling, detach (uV rms); stored on Cr1, at the RA (uV rms, 10 Hz .. 10 GHz) | 20.5, 10.0; 172, 201 | 18.6, 9.1; 173, 208 | 23.1, 11.2; 187, 217 |
+| noise: sampling, detach (uV rms); stored on Cr1, at the RA (uV rms, 10 Hz .. 10 GHz) | 20.5, 10.0; 170, 199 | 18.6, 9.1; 172, 207 | 23.1, 11.2; 183, 214 |
+| transistor runs / model over 1000 draws (s) | 283 / 28 | 228 / 32 | 241 / 33 |
 
-The sndr row (>= 70 dB) is met at all three corners, the worst being ss_cold at 72.56 dB. The stretch row (>= 76 dB)
-is missed at all three. What sets the figure: the loop's gain at DC is 1.9 to 2.7 % above 1 at the worse
-neighbouring code, because the search aims the chord gain at +-s at G0 while residues spread over
-+-s see the fitted gain, about 2c/5 higher (design review F3, pending cal_aim); with the cubic that
-is -74.5 to -78.2 dBc in band, on top of the DAC's mismatch harmonics at the 3-sigma draw (-77.1 dBc).
-Noise is about -95 dBc (flicker of the RA's pair dominates the in-band part: about 64 uV rms of the stored
-voltage between 156 Hz and 8 kHz at tt, entering at 1/8).
+The sndr row (>= 70 dB) is met at all three corners, the worst being ss_cold at 71.44 dB. The stretch
+row (>= 76 dB) is missed at all three. What sets the figure: the loop's gain at DC ends 1.6 to 3.5 % above 1
+at the worse neighbouring code, because the search aims the chord gain at +-s at G0 while residues spread
+over +-s see the fitted gain, about 2c/5 higher (design review F3, pending cal_aim); with the cubic that is
+-73.4 to -78.0 dBc in band, beside the DAC's mismatch harmonics at the 3-sigma draw (-77.1 dBc). Noise is
+about -95 dBc (flicker of the RA's pair dominates the in-band part, entering at 1/8). Before the share
+carried the plates' own capacitance (commit 17e2950) the bench read 74.24 / 72.56 / 72.82 dB: its search
+then aimed 1.7 % higher and ended on other codes at ss_cold.
 
-With the transistor converter's second harmonic at -72 dBc (the F7 robustness sine at tt, 128 words,
-whose own floor is -73 to -77 dBc), the same bench at tt reads 69.83 dB (median 70.81):
-`signoff sim -j 1 --out build/m_tt_hd2 signoff/nova_hush.toml model --corner tt --at hd2_dbc=-72`
-(commit b2e6bbe, 183 s; the same bench as 17e2950 but for the words' harmonics). The default run does
-not carry it. The model's own words show h2 near -90 dBc (median draw), where the transistor sine of F7
-read -72 dBc at tt.
+An even-order term of -72 dBc (the F7 robustness sine at tt, 128 words) took the bench of commit b2e6bbe to
+69.83 dB at tt (`--at hd2_dbc=-72`); the comparison with the transistor runs (docs/model-vs-transistors.md)
+shows that reading to be the band-edge bin's shaped noise, not a harmonic, so the bench carries none. The
+model's own words show h2 near -95 dBc at tt (median draw).
 
-![model spectrum at ss_cold](model_spectrum.png)
+![model spectrum at ss_cold](ds_spectrum.png)
 
-`docs/model_spectrum.png`: `python3 scripts/model_plot.py build/m_ss_cold/spec/model/ss_cold` after the
-ss_cold run above: the words of the 3-sigma draw and the median draw.
+`docs/ds_spectrum.png` (scripts/datasheet_plots.py, scripts/model_plot.py): the words of the 3-sigma and the
+median draw at the worst corner of CI's run.
 
 ## Running it
 
