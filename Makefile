@@ -105,9 +105,9 @@ CTRL_GDS = build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds
 
 ctrl-png: docs/ctrl_layout.png
 
-docs/ctrl_layout.png: $(CTRL_GDS) flow/ctrl_layout_png.py
+docs/ctrl_layout.png: $(CTRL_GDS) scripts/layout_png.py
 	core=$$(sed -n 's/^core_area_um2 = //p' build/flow.txt); [ -n "$$core" ] || { echo "no core_area_um2 in build/flow.txt: run make flow" >&2; exit 1; }; \
-	klayout -zz -r flow/ctrl_layout_png.py -rd gds=$(CTRL_GDS) -rd core=$$core -rd png=$@
+	klayout -zz -r scripts/layout_png.py -rd gds=$(CTRL_GDS) -rd cell=ctrl -rd core=$$core -rd png=$@
 
 lock:
 	signoff lock

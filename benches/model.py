@@ -63,18 +63,6 @@ Q3SIGMA = 0.00135
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
 
-def spiceinit(d):
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        path = os.path.join(pdk, m)
-        if not os.path.isfile(path):
-            raise ro.BenchError(f"{path} is missing")
-        lines.append(f"osdi {path}")
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write("\n".join(lines) + "\n")
-
-
 def head(title):
     return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n")
@@ -395,7 +383,7 @@ def run():
     vdd, vref, temp = ro.env_float("SIGNOFF_VDD"), ro.env_float("SIGNOFF_VREF"), ro.env_float("SIGNOFF_TEMP")
     hd2 = os.environ.get("SIGNOFF_HD2_DBC")
     hd2 = None if hd2 in (None, "", "off") else float(hd2)
-    spiceinit(d)
+    ro.spiceinit(d)
 
     # 1. C_S, G0, C_p
     f = spice(d, "cs", deck_cs(vdd), ["s_step", "cu"] + [f"lm_{x}{k}" for k in (1, 2, 3) for x in "ab"])

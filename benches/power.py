@@ -75,18 +75,6 @@ wrdata wave.txt {saves}
 """
 
 
-def spiceinit(d):
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        path = os.path.join(pdk, m)
-        if not os.path.isfile(path):
-            raise ro.BenchError(f"{path} is missing")
-        lines.append(f"osdi {path}")
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write("\n".join(lines) + "\n")
-
-
 def start_pnr(d):
     """The controller's place and route, started beside the transient (one core for OpenROAD)."""
     out = os.path.join(d, "ctrl_pnr")
@@ -149,7 +137,7 @@ def run():
 
 
 def transistor_run(d, vdd, vref, pnr):
-    spiceinit(d)
+    ro.spiceinit(d)
     with open(os.path.join(d, "power.sp"), "w") as f:
         f.write(deck(vdd, vref))
     r = subprocess.run(["ngspice", "-b", "power.sp"], cwd=d, capture_output=True, text=True)

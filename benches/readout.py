@@ -189,6 +189,19 @@ def emit_gain(g, s_unit, vref, vcm=0.5):
     emit("s_mv", 1e3 * s_unit)
 
 
+def spiceinit(d):
+    """A command bench's own ngspice start-up file in folder d: one thread, the kit's OSDI models."""
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        path = os.path.join(pdk, m)
+        if not os.path.isfile(path):
+            raise BenchError(f"{path} is missing")
+        lines.append(f"osdi {path}")
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
 def main(fn):
     try:
         fn()

@@ -245,7 +245,7 @@ yet (signoff/pending, layout_rest).
 | controller (standard cells) | ![ctrl](ctrl_layout.png) | 121.3 x 121.3 (die) | 14,713 (die; core 7,145) | 449 cells; no flip-flop on the free clock |
 
 Block figures: the drawn blocks' own sign-off runs of 2026-12-20 (README, drawn core); the controller's
-from its flow bench (flow/flow.sh) in CI's sign-off of commit 89ad237 (the picture: make ctrl-png on the same flow, commit 5e85f8a).
+from its flow bench (flow/flow.sh) in CI's sign-off of commit 89ad237 (the picture: scripts/layout_png.py on that run's GDS, as make ctrl-png does).
 <!-- /datasheet:layout -->
 
 ## Open items
