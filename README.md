@@ -59,7 +59,9 @@ CI's sign-off: `bash .ci/run` in a clean clone of commit 89ad237 (2026-12-21, 8 
 3249 s (54.2 minutes) and ended `SIGNOFF OPEN nova_hush`: 8 of its 9 binding items met, the one open
 being dc_error, whose bench CI does not run (pending). The block configurations: lf_caps and ra SIGNOFF
 PASS, ra_trim SIGNOFF OPEN (its ratio row at one sample of 90, pending). The commits after 89ad237 change
-only documentation, scripts outside the sign-off and the pending list's reasons. The converter's rows
+documentation, scripts outside the sign-off and the pending list's reasons, and move the model and power
+benches' identical ngspice start-up function into benches/readout.py (checked: the model bench at tt gives
+74.7295 dB as in CI, and the start-up file written is byte for byte the power run's); CI was not rerun. The converter's rows
 are judged with the drawn core extracted (lf_caps as signoff extracts it, ra and ra_trim on the
 project's own extraction, fingers merged) and the other seven blocks as schematics; signoff's table
 therefore says "met on the schematic" (those blocks are not drawn: pending layout_rest). CI's sign-off
