@@ -13,7 +13,7 @@ come from transistor simulations of the converter or of its blocks. The plots ar
 <!-- datasheet:summary -->
 | | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| SNDR at -2 dBFS over 8 kHz, 3-sigma CDAC draw (dB) | 74.7 | **71.4** | 73.3 | >= 70 | *model*, CI's sign-off of commit 89ad237 (2026-12-21) |
+| SNDR at -2 dBFS over 8 kHz, 3-sigma CDAC draw (dB) | 74.7 | **71.4** | 73.3 | >= 70 (stretch >= 76: not met) | *model*, CI's sign-off of commit 89ad237 (2026-12-21) |
 | SNDR, median CDAC draw (dB) | 78.1 | 72.9 | 75.9 | | *model*, same runs |
 | power at 1.2 V, 27 C (uW) | 24.10 | | | <= 25 | power bench, CI's sign-off of commit 89ad237 (2026-12-21) |
 | RA gain after the start-up trim (%), 8 samples a corner | -0.75 .. +0.99 | -1.99 .. +0.63 | -0.93 .. +1.39 | -3 .. +3 | cal bench, drawn core extracted, CI's sign-off of commit 89ad237 (2026-12-21) |
