@@ -43,7 +43,7 @@ Figures from CI's sign-off in a clean clone of commit 89ad237 (2026-12-21, 3249 
 |---|---|---|---|---|---|
 | RA gain after trim (%) | -3 to 3 | -0.7493 .. 0.9912 (8) | -1.995 .. 0.6341 (8) | -0.9276 .. 1.387 (8) | met at all 24 samples on the drawn core extracted |
 | calibration time (conversions) | <= 20 | 13 | 13 | 13 | met |
-| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | - | - | - | not run in CI (time); the final cells with nominal devices: -0.025 / -0.0425 / -0.0375 LSB at vin -0.6 / 0.03 / 0.6 V at each corner (signoff sim -j 2 signoff/nova_hush_full.toml dc --samples 0, 2026-12-21); with mismatch only older runs (pending nova_hush:spec:dc_error) |
+| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | - | - | - | not run in CI (time); the final cells with nominal devices: -0.025 / -0.0425 / -0.0375 LSB at vin -0.6 / 0.03 / 0.6 V at each corner (signoff sim -j 2 signoff/nova_hush_full.toml dc --samples 0, 2026-12-21); with 6 mismatch samples at tt on the final cells -0.0875 .. +0.025 LSB (16 of 18 runs, 2026-12-21), at ss_cold and ff_hot only older runs (pending nova_hush:spec:dc_error) |
 | SNDR at -2 dBFS, model (dB) | >= 70 | 74.73 | 71.44 | 73.26 | met: worst corner ss_cold (model bench: CDAC mismatch at the 3-sigma draw of 1000, the worse neighbouring trim code) |
 | power at 1.2 V, 27 C (uW) | <= 25 | 24.1 | - | - | met (VDDA 14.76, comparator 1.21, drivers 1.15, VREFP 3.87, controller 3.12 as placed and routed) |
 | loop-filter coefficients, model vs transistors (%) | <= 2 | 0.1332 | 0.3261 | 0.3793 | met (the plates' own capacitance in the model's share) |

@@ -136,7 +136,7 @@ ra, ra_trim) and the other blocks' schematics.
 |---|---|---|---|---|---|
 | RA gain after trim, on extracted transistors (%) | -3 .. 3 | -0.75 .. +0.99 (8) | -1.99 .. +0.63 (8) | -0.93 .. +1.39 (8) | CI, cal; 23 of 24 within the plan's +-1.5 % |
 | calibration time (conversions) | <= 20 | 13 (8) | 13 (8) | 13 (8) | CI, cal |
-| DC error, mean of 16 words (LSB) | -0.5 .. 0.5 | -0.0425 .. -0.025 (3) | -0.0425 .. -0.025 (3) | -0.0425 .. -0.025 (3) | `signoff sim -j 2 signoff/nova_hush_full.toml dc --corner C --samples 0 --at vin=-0.6,0.03,0.6`, nominal devices, final cells, 2026-12-21; with 6 mismatch samples only older cells: -0.0425 .. +0.025 (tt), -0.0875 .. +0.025 (ss_cold; commit c00010a), -0.0875 .. -0.025 (ff_hot; commit 7b1de04). Not in CI (time; pending) |
+| DC error, mean of 16 words (LSB) | -0.5 .. 0.5 | -0.0425 .. -0.025 (3) | -0.0425 .. -0.025 (3) | -0.0425 .. -0.025 (3) | `signoff sim -j 2 signoff/nova_hush_full.toml dc --corner C --samples 0 --at vin=-0.6,0.03,0.6`, nominal devices, final cells, 2026-12-21; with 6 mismatch samples: tt on the final cells -0.0875 .. +0.025 (16 of 18 runs, `signoff sim -j 8 signoff/nova_hush_full.toml dc --corner tt`, 2026-12-21); older cells -0.0875 .. +0.025 (ss_cold; commit c00010a), -0.0875 .. -0.025 (ff_hot; commit 7b1de04). Not in CI (time; pending) |
 | SNDR at -2 dBFS, model (dB) | >= 70 | 74.73 | 71.44 | 73.26 | CI, model |
 | power at 1.2 V, 27 C (uW) | <= 25 | 24.10 | | | CI, power |
 | loop-filter coefficients (%) | <= 2 | 0.133 | 0.326 | 0.379 | CI, coef |
