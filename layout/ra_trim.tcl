@@ -477,6 +477,9 @@ foreach name {T4 T4B T3 T3B T2 T2B T1 T1B T0 T0B EN ENB VB TAIL VDD VSS} {
     }
     incr n
 }
+# the held gate, named (not a port) so that its extracted net keeps the name VBH
+box values [um [expr {$xst + 1.0}]] [um $yvbh] [um [expr {$xst + 1.0}]] [um $yvbh]
+label VBH c m4
 
 select top cell
 gds write $out

@@ -25,6 +25,7 @@ ROWS = [
     ("ctrl_bench", "controller bench (failures)", "0"),
     ("ctrl_setup_slack", "controller setup slack (ns)", ">= 0"),
     ("ctrl_hold_slack", "controller hold slack (ns)", ">= 0"),
+    ("bias_startup", "RA tail settled after the supply ramp (us)", "<= 10"),
     ("sndr_stretch", "stretch: SNDR, model (dB)", ">= 76"),
     ("comp_offset_sigma", "stretch: comparator offset (mV, values; sigma in the state)", "sigma <= 4"),
     ("ra_gain_untrimmed", "reported: RA gain before trim, code 16 (%)", "none"),
