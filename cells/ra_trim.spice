@@ -13,8 +13,8 @@
 * and the bottom at ff_hot fall short of the plan's 17 % (open: nova-hush design notes, residue
 * amplifier).
 *
-* Finger: PMOS 0.35u x 0.35u, the same finger as the reference stacks in ra_bias (21 in series,
-* three stacks), so the mirror ratio is a count of identical fingers. Short fingers keep the channel
+* Finger: PMOS 0.35u x 0.35u, the same finger as the reference stacks in ra_bias (14 in series,
+* four stacks), so the mirror ratio is a count of identical fingers. Short fingers keep the channel
 * charge, hence the turn-on step on the held gate, small (it goes with L squared). Each bit is its
 * own device (own mismatch draw, no m=); the fixed part is two devices; off dummies at the ends.
 *
@@ -62,14 +62,17 @@ XS0 TS T0B D0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * ---- enable switch: up to ~210 uA (code 31, ff_hot) at < 20 mV drop
 XSEN TAIL TONB TS VDD sg13_lv_pmos w=24u l=0.13u ng=4
 * ---- hold node: C_R ~2 pF cap_cmim to VSS (linear, no gate leakage: an NMOS gate of the same
-* size leaks ~35 nA, 17 % of I_B; to VSS so VBH starts low at power-up and the reference stack
-* charges it fast: start-up 8.8 us at ss_cold with 2 pF, benches/ra_start.sp)
+* size leaks ~35 nA, 17 % of I_B; to VSS so VBH starts low at power-up and the reference stacks
+* charge it through the hold switch: the tail settles 3.5 us after a supply ramp at ss_cold)
 XCR VBH VSS cap_cmim w=36.5u l=36.5u
 * kick cancellation: 16 tail fingers (a quarter of the 67 at code 16), source and drain on TON, bulk VDD
 XKC TON VBH TON VDD sg13_lv_pmos w=5.6u l=0.35u ng=16
-* hold switch (transmission gate; VB ~0.5 .. 0.8 V over the corners)
-XHN VB HC VBH VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XHP VB HCB VBH VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* hold switch (transmission gate; VB ~0.5 .. 0.8 V over the corners). 1u a side: ~0.2 Mohm at
+* ss_cold, where both halves see little overdrive, in series with the stacks' 1/gm (~0.33 Mohm)
+* while C_R charges after a supply ramp; wider kicks VB harder each time it opens. VBH is the
+* shared drain of the two fingers.
+XHN VB HC VBH VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XHP VB HCB VBH VDD sg13_lv_pmos w=1u l=0.13u ng=2
 * ---- timing logic. EDD: EN through an inverter and a slow (1u-long) inverter
 XI1P E1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XI1N E1 EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1

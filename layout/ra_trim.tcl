@@ -12,9 +12,9 @@
 # Floorplan (x to the right, y up; um):
 #
 #   C_R (cap_cmim 36.5 x 36.5)   | finger array, 7 rows x (tap D 14 fingers D tap) | switches and logic
-#   x -41.7 .. -4.0              | x -3.1 .. 26.4, y -4.0 .. 28.2                    | x 27.5 .. 71.1
+#   x -41.7 .. -4.0              | x -3.1 .. 26.4, y -4.0 .. 28.2                    | x 27.5 .. 71.6
 #   y -7.15 .. 30.55             |                                                   |
-#   VSS rail (Metal3) along the bottom, y -8.65; the cell is 112.82 x 39.50 um = 4456 um2.
+#   VSS rail (Metal3) along the bottom, y -8.65; the cell is 113.33 x 39.50 um = 4477 um2.
 #
 # Finger array. The tail's reference (the stacks of ra_bias, another cell) is counted in the same finger,
 # and a code step is one finger against the 51 of the fixed part: what must not move is each bit's ratio to
@@ -172,6 +172,8 @@ proc place {name x y} {
     select clear
 }
 
+# a device cell left from an earlier run would be loaded and drawn over
+file delete -force $magdir
 file mkdir $magdir
 file mkdir [file dirname $out]
 addpath $magdir
@@ -185,9 +187,10 @@ gen ra_trim_s1   sg13_lv_pmos 1    0.13 1
 gen ra_trim_s0   sg13_lv_pmos 0.5  0.13 1
 gen ra_trim_sen  sg13_lv_pmos 6    0.13 4    ;# XSEN: 24u in four fingers
 gen ra_trim_p03  sg13_lv_pmos 0.3  0.13 1
+gen ra_trim_hp   sg13_lv_pmos 0.5  0.13 2    ;# XHP: 1u in two fingers, VBH the shared drain
 gen ra_trim_p15  sg13_lv_pmos 0.15 0.13 1
 gen ra_trim_plg  sg13_lv_pmos 0.15 1    1    ;# the slow inverters' 1u-long PMOS
-gen ra_trim_n03  sg13_lv_nmos 0.3  0.13 1
+gen ra_trim_hn   sg13_lv_nmos 0.5  0.13 2    ;# XHN: 1u in two fingers, VBH the shared drain
 gen ra_trim_n15  sg13_lv_nmos 0.15 0.13 1
 gen ra_trim_n06  sg13_lv_nmos 0.6  0.13 1
 gen ra_trim_nlg  sg13_lv_nmos 0.15 1    1
@@ -313,7 +316,7 @@ set prow {
     {ra_trim_s0  {D0 TS} T0B}
     {ntap VDD ""}
     {ra_trim_sen {TS TAIL TS TAIL TS} TONB}
-    {ra_trim_p03 {VB VBH} HCB}
+    {ra_trim_hp  {VB VBH VB} HCB}
     {ra_trim_p03 {E1 VDD} EN}
     {ra_trim_plg {EDD VDD} E1}
     {ra_trim_p03 {TONB VDD} EN}
@@ -329,7 +332,7 @@ set prow {
 }
 set nrowl {
     {ptap VSS ""}
-    {ra_trim_n03 {VB VBH} HC}
+    {ra_trim_hn  {VB VBH VB} HC}
     {ra_trim_n15 {E1 VSS} EN}
     {ra_trim_nlg {EDD VSS} E1}
     {ra_trim_n06 {TONB NX} EN}
@@ -390,6 +393,11 @@ proc devrow {list y side} {
                 r m1 [expr {$gx - 0.13}] $gy [expr {$gx + 0.13}] [expr {$gy + 0.2}]
                 v1g $gx $gy
                 stub $gx $gy [ty gn $gnet]
+                # a wide device's gate contact sits close to the first track: the stub runs on
+                # past it to Metal2's minimum area
+                if {$gy - [ty gn $gnet] < 0.75} {
+                    r m2 [expr {$gx - 0.1}] [expr {$gy - 0.75}] [expr {$gx + 0.1}] $gy
+                }
             }
         }
         set xmin [expr {min($xmin, $ox + [lindex $dev($cell,sd) 0 0])}]
