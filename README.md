@@ -111,24 +111,24 @@ is the one still over (pending ctrl_power_line); with the moderate-inversion pai
 ### Design runs of this commit
 
 Block benches (`signoff sim signoff/blocks.toml BENCH --corner C -j 1`, cells of this commit; ra and
-ra_trim as schematics). The ra_store rows are the final cells' (`signoff sim -j 2 signoff/blocks.toml
-ra_store --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-21, the cells of commit e301661, unchanged since; within 0.07 % of compression and 0.2 % of
-the trim ends of the runs of 2026-12-20 before the Cr2/Cr3 store-switch change); the other rows are of
-2026-12-20 unless said:
+ra_trim as schematics). The ra_store and ra_repeat rows are the final cells' (`signoff sim -j 3
+signoff/blocks.toml ra_store --corner tt,ss_cold,ff_hot --samples 0`, likewise ra_repeat, 2026-12-21, the
+cells of commit 0e4e52e); the ra_start row is the drawn core's, extracted (`signoff sim -j 3
+signoff/nova_hush.toml ra_start --samples 0`, same cells); the other rows are of 2026-12-20 unless said:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ra_store: RA + bias power (uW) | 14.75 (13.99 + 0.76) | 8.61 (8.16 + 0.45) | 28.92 (27.47 + 1.45) |
+| ra_store: RA + bias power (uW) | 15.00 (14.01 + 0.99) | 8.77 (8.18 + 0.59) | 29.37 (27.47 + 1.90) |
 | ra_store: time constants in the store / settled fraction | 3.06 / 0.953 | 2.00 / 0.864 | 5.54 / 0.996 |
-| ra_store: stored gain at +-s, code 16 (small signal) | 11.03 (11.31) | 10.12 (10.49) | 10.91 (11.26) |
-| ra_store: stored gain extrapolated to full settling against DC | -0.12 % | +1.31 % | -1.74 % |
-| ra_store: compression at +-s | 2.45 % | 3.46 % | 3.11 % |
+| ra_store: stored gain at +-s, code 16 (small signal) | 11.04 (11.32) | 10.15 (10.51) | 10.91 (11.26) |
+| ra_store: stored gain extrapolated to full settling against DC | -0.11 % | +1.34 % | -1.75 % |
+| ra_store: compression at +-s | 2.45 % | 3.46 % | 3.10 % |
 | ra_store: trim ends against code 16 | -19.3 / +15.7 % | -20.7 / +17.4 % | -16.2 / +10.5 % |
-| ra_store: trim step (least .. largest), monotonic | 0.97 .. 1.29 %, yes | 1.09 .. 1.35 %, yes | 0.55 .. 1.15 %, yes |
-| ra_store: held tail gate, step at turn-on / left after a store (mV) | -0.23 / 0.02 | +0.26 / 0.01 | -0.92 / 0.02 |
+| ra_store: trim step (least .. largest), monotonic | 0.97 .. 1.30 %, yes | 1.09 .. 1.35 %, yes | 0.55 .. 1.15 %, yes |
+| ra_store: held tail gate, step at turn-on / left after a store (mV) | -0.24 / 0.03 | +0.25 / 0.04 | -0.89 / 0.03 |
 | ra_store: hold droop of Cr2 over two conversions (LSB) | 0.00015 | 0.00016 | 0.0021 |
-| ra_repeat: first store against the 101st | -0.024 % | | |
-| ra_start: tail settled after a valid supply | | 9.14 us | |
+| ra_repeat: first store against the 101st (the second against the 100th) | -0.029 % (0.000 %) | -0.128 % (+0.001 %) | +0.001 % (0.000 %) |
+| ra_start: tail within 0.5 % after the supply ramp, nominal devices (row bias_startup: 4 samples a corner) | 2.51 us | 3.49 us | 1.59 us |
 | ra_store, 8 mismatch samples: offset sigma; untrimmed gain at code 16 | 0.44 mV; -6.5 .. +3.6 % | | |
 | ra_cp: the RA's top-plate load a side | 0.90 pF | | |
 | comp_char: decision at 1 mV; power (new output latch) | 19.1 ns; 1.30 uW | 22.6 ns; 0.83 uW | 19.1 ns; 2.24 uW |
@@ -139,7 +139,8 @@ The crossed corners (`signoff sim signoff/crossings.toml BENCH --corner ...`, ni
 1.32 V, ff hot at 1.08 V, ss hot at 1.08 V, sf and fs cold and hot at 1.08 V, ss with bcs passives, ff
 with wcs; 2026-12-20; `docs/design_review.rst`): comparator decisions 17.3 to 26.2 ns; drivers make 3.1
 to 5.0 ns and break 0.5 to 1.0 ns after their input, break before make everywhere; CDAC sampling and
-top reset 17 to 64 time constants in their phase; the tail settles 3.5 to 8.2 us after the supply ramp;
+top reset 17 to 64 time constants in their phase; the tail settles 1.5 to 3.9 us after the supply ramp
+(ra_start, cells of commit 0e4e52e);
 the residue amplifier stores 2.09 to 5.50 time constants, its stored gain within -2.2 to +1.5 % of DC,
 compression 2.38 to 3.36 %. Nothing failed that the locked corners do not already show.
 
@@ -147,19 +148,21 @@ Drift after trim at converter level (nominal devices; `docs/design_review.rst`, 
 calibrated at 0 C, converting at 70 C) and +2.56 % (ff, 70 C to 0 C); the datasheet's advice: recalibrate
 after 35 C (Use).
 
-The drawn core (each `signoff run signoff/BLOCK.toml`, 2026-12-20; pictures from `make png`):
+The drawn core (each `signoff run signoff/BLOCK.toml`, 2026-12-20, ra_trim on commit 0e4e52e; pictures
+from `make png`):
 
 | block | size (um) | area (um2) | its row | verdict |
 |---|---|---|---|---|
 | lf_caps (`docs/lf_caps_layout.png`) | 210.78 x 271.54 | 57,235 | Cr1 : Cr2 : Cr3 within 0.121 % of 2 : 1 : 1 (limit 0.2 %), 30 samples a corner; 652.7 fF of wiring | SIGNOFF PASS |
 | ra (`docs/ra_layout.png`) | 54.00 x 78.73 | 4,252 | input offset sigma 0.432 / 0.455 / 0.408 mV (tt / ss_cold / ff_hot; limit 0.5 mV), 30 samples a corner; INP / INN wiring 57.8 / 57.9 fF, OUTP / OUTN 171.9 / 172.3 fF | SIGNOFF PASS |
-| ra_trim (`docs/ra_trim_layout.png`) | 112.82 x 39.50 | 4,456 | tail current at codes 0 and 31 against code 16 within 1 % of the finger count: 0.158 to 1.012 %, 1 of 90 values over, at ss_cold (pending `ra_trim:spec:trim_ratio`) | SIGNOFF OPEN |
+| ra_trim (`docs/ra_trim_layout.png`) | 113.33 x 39.50 | 4,477 | tail current at codes 0 and 31 against code 16 within 1 % of the finger count: 0.072 to 1.631 %, 3 of 90 values over, sample 22 the worst at every corner (pending `ra_trim:spec:trim_ratio`) | SIGNOFF OPEN |
 
 The converter with the drawn core extracted: CI's sign-off now simulates ra and ra_trim on the project's
 own extraction (`make extracted`: Magic's extraction of the flattened layout with every wiring
 capacitance, scripts/extract_own.tcl, then scripts/merge_fingers.py merges the parallel fingers into one
 device of one finger with m = their count, and drops the shorted dummies): ra 4 MOS and ra_trim 35,
-against Magic's 134 and 144 (schematics 4 and 38), with the same 505.3 / 892.7 fF of wiring.
+against Magic's 134 and 146 (schematics 4 and 38), with the same 505.3 / 900.7 fF of wiring as signoff's
+extraction (ra_trim's as of commit 0e4e52e).
 `signoff sim -j 2 signoff/nova_hush.toml cal --corner C --samples 0` (nominal devices, 2026-12-20, cells
 and layouts of commit 9fdc64d, two runs at once on the shared machine; tt and ff_hot rerun on commit
 0d99fc1, whose netlists are written in a fixed order, gave the same figures in 266 and 259 s):
@@ -214,8 +217,8 @@ higher, most likely the cause); cal at nominal devices +0.83 % (trim 26) at ss_c
 
 Operating conditions: VDD 1.08 to 1.32 V, 0 to 70 C; VREFP = 1.0 V, VREFN = VSS, VCM = 0.5 V, VCMT =
 0.3 V from the bench; CLK 4.096 MHz. Hold RST_N low for at least 10 us after the supply is valid (the
-residue amplifier's tail settles 9.14 us after a valid supply at ss_cold, benches/ra_start.sp); the cal bench
-ramps the supplies from zero in 10 us and releases reset 10 us later. TEST (read at reset release): 00
+residue amplifier's tail settles within 4.1 us of a valid supply at each corner and sample run so far,
+row bias_startup); the cal bench ramps the supplies from zero in 10 us and releases reset 10 us later. TEST (read at reset release): 00
 calibrate then convert, 01 trim = TRIM_IN then convert, 10 calibrate then repeat the gain probe, 11
 calibrate then convert with a one-unit residue step every 8th conversion. DVALID rises 13 conversions
 after reset release in 00, 10, 11.
@@ -267,4 +270,4 @@ installs the Python packages, runs `make test` and prints the pending list.
 | tests/ctrl_tb.sv | the controller's self-checking Verilator bench (scripts/ctrl_bench.sh); tests/cases/ctrl_power_stim.txt, the committed stimulus of the flow's power figure |
 | scripts/ | extract_own.tcl, flatten_gds.py and merge_fingers.py (the own extraction of ra and ra_trim, fingers merged: `make extracted` writes build/extracted-own/), build, demo, the controller bench (ctrl_bench.sh), the transient profile, the layout pictures, the results table (results_table.py), the datasheet's curves (datasheet_plots.py, model_plot.py), the model against the transistors (model_vs_transistors.py, model_sndr_amp.py) |
 | signoff/ | nova_hush.toml (the sign-off: benches, cells), the locked nova_hush.limits.toml, pending; lf_caps.toml, ra.toml, ra_trim.toml (each drawn block: DRC, LVS, extraction, its one row); blocks.toml (block benches for designing) and crossings.toml (the crossed corners), neither the sign-off |
-| docs/ | datasheet.md (the datasheet), model.md (the model), model-vs-transistors.md, interfaces.md, review.md (R1..R13, F1..F7), design-notes.md, design_review.rst (second review of the plan; the crossed corners), the layout pictures lf_caps_layout.png, ra_layout.png, ra_trim_layout.png, ctrl_layout.png, and the curves (ds_*.png from scripts/datasheet_plots.py, model_*.png, coef_fit.png, cal_aim.png) |
+| docs/ | datasheet.md (the datasheet), model.md (the model), model-vs-transistors.md, interfaces.md, review.md (R1..R13, F1..F7, F14), design-notes.md, design_review.rst (second review of the plan; the crossed corners), the layout pictures lf_caps_layout.png, ra_layout.png, ra_trim_layout.png, ctrl_layout.png, and the curves (ds_*.png from scripts/datasheet_plots.py, model_*.png, coef_fit.png, cal_aim.png) |

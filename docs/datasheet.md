@@ -79,9 +79,11 @@ The signed-off corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs
 
 - Conversion: eight CLK periods (244 ns): sample in P0; decisions at the falls of P1..P5; the final DAC
   level (w - 15.5) LSB at P6; the residue stored in P7 (the RA is on for P7 only); DOUT at the next P0.
-- Supply to reset release: hold RST_N low for at least 10 us after VDD is valid (the RA's tail settles
-  9.14 us after a valid supply at ss_cold: `signoff sim signoff/blocks.toml ra_start --corner ss_cold`,
-  2026-12-20).
+- Supply to reset release: hold RST_N low for at least 10 us after VDD is valid. The RA's tail is within
+  0.5 % of its final current 1.5 to 4.1 us after a 10 us supply ramp (row bias_startup: tt 2.41 .. 2.50,
+  ss_cold 3.33 .. 4.01, ff_hot 1.53 .. 1.61 us over 4 mismatch samples each, drawn core extracted;
+  `signoff sim signoff/nova_hush.toml ra_start`, commit 0e4e52e; 0.79 .. 4.02 us on 24 further samples at
+  ss_cold).
 - Calibration: CAL_DONE rises at P0 of conversion 11 after reset release, DVALID at P0 of conversion 13
   (13 conversions, 25.4 us; row cal_conversions: 13 at every corner and sample of CI's sign-off).
 - TEST 01: CAL_DONE at the first CLK rise, DVALID two conversions later.
@@ -215,8 +217,8 @@ valid word (power bench, CI's sign-off of commit 89ad237 (2026-12-21)): **24.10 
 
 ![power](ds_power.png)
 
-The RA draws 8.6 uW at ss_cold and 28.9 uW at ff_hot (its bias follows gm R_L; ra_store, 2026-12-21): the
-power row is stated at 1.2 V and 27 C only.
+The RA and its bias draw 8.8 uW at ss_cold and 29.4 uW at ff_hot (the bias follows gm R_L; ra_store,
+commit 0e4e52e): the power row is stated at 1.2 V and 27 C only.
 <!-- /datasheet:power -->
 
 ## Gain drift after trim
@@ -241,10 +243,11 @@ yet (signoff/pending, layout_rest).
 |---|---|---|---|---|
 | loop-filter capacitors lf_caps | ![lf_caps](lf_caps_layout.png) | 210.78 x 271.54 | 57,235 | Cr1 centred, Cr2 and Cr3 either side, dummy ring, P and N mirrored; MIM units spaced and joined by metal; Cr1 : Cr2 : Cr3 within 0.121 % of 2 : 1 : 1 over 30 samples a corner (limit 0.2 %) |
 | residue amplifier ra | ![ra](ra_layout.png) | 54.00 x 78.73 | 4,252 | common-centroid input pair, interdigitated rhigh loads; input offset sigma 0.43 / 0.46 / 0.41 mV (tt / ss_cold / ff_hot, 30 samples; limit 0.5 mV) |
-| trim branch ra_trim | ![ra_trim](ra_trim_layout.png) | 112.82 x 39.50 | 4,456 | binary fingers interleaved with the fixed part and dummies; tail current at codes 0 and 31 against 16 within 0.158 to 1.012 % of the finger count (one of 90 values over the 1 % row: pending) |
+| trim branch ra_trim | ![ra_trim](ra_trim_layout.png) | 113.33 x 39.50 | 4,477 | binary fingers interleaved with the fixed part and dummies; tail current at codes 0 and 31 against 16 within 0.072 to 1.631 % of the finger count (3 of 90 values over the 1 % row: pending) |
 | controller (standard cells) | ![ctrl](ctrl_layout.png) | 121.3 x 121.3 (die) | 14,713 (die; core 7,145) | 449 cells; no flip-flop on the free clock |
 
-Block figures: the drawn blocks' own sign-off runs of 2026-12-20 (README, drawn core); the controller's
+Block figures: the drawn blocks' own sign-off runs of 2026-12-20 (README, drawn core), ra_trim's of
+commit 0e4e52e (`signoff run signoff/ra_trim.toml`); the controller's
 from its flow bench (flow/flow.sh) in CI's sign-off of commit 89ad237 (the picture: scripts/layout_png.py on that run's GDS, as make ctrl-png does).
 <!-- /datasheet:layout -->
 

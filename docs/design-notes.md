@@ -300,6 +300,24 @@ each block's list. Figures name the bench and corner that showed them.
   at DC (loop_dc_err_pct). Tried first: a three-parameter fit of v1 straight on u[n] and u[n-1]; it
   moved by about 1 % with the points taken (+3.78 % on the bench's 14, +2.5 % on 16), since the RA's
   compression folds into the two terms unevenly.
+- Bias start-up missed its row at ss_cold once the row ran with mismatch on the drawn core (ra_start, 10 us
+  supply ramp, tail within 0.5 % of its final current): 7.09 .. 15.85 us over 20 samples, 9 of them over
+  10 us; nominal 9.47 us (tt 5.8, ff_hot 3.6 us). Cause: at the ramp's end the held gate VBH sits about
+  95 mV low, and C_R (2 pF) charges through the reference stacks' 1/gm (about 0.65 Mohm at ss_cold) in
+  series with the 0.3u hold switch, whose halves have almost no overdrive at ss_cold (about 0.65 Mohm,
+  spread by the small devices' VT mismatch): a time constant near 3 us. The constant-gm core itself is
+  settled 2 us after the ramp. Tried (schematics, ss_cold, 20 samples): the reference at 2 I_B alone 1.1
+  .. 9.6 us; a 2u switch alone 5.0 .. 7.4 us; both 2.9 .. 4.3 us; 2 I_B with a 1u switch 2.3 .. 4.6 us.
+  A 2u switch kicked VB 21 mV each time it opened and left 0.09 mV on VBH after a store (1u: 12 mV and
+  0.035 mV). Fix: four stacks of 14 fingers fed 2 I_B (same finger density, same 7 I_B a tail finger;
+  +0.23 uW at tt) and a 1u hold switch: 1.53 .. 4.01 us over the row's 12 runs and 0.79 .. 4.02 us on 24
+  further samples at ss_cold (`signoff sim signoff/nova_hush.toml ra_start`, commit 0e4e52e).
+- ra_repeat's first store against the 101st at ss_cold went from -0.012 % to -0.128 % with that fix, the
+  second store against the 100th staying within 0.001 %. Cause: a store from rest reads about 0.3 % low
+  in the old and the new cells alike (-0.31 % both with the supply valid from the operating point, `--at
+  tramp=0`); the old bias, still settling 10 us after the ramp, raised the first stores' gain by about as
+  much. Not a drift of the held gate: VBH before each store is constant within 0.01 mV from the first
+  store on (hand copy of the bench, ss_cold).
 
 ## Controller
 
@@ -428,6 +446,18 @@ each block's list. Figures name the bench and corner that showed them.
   on cells/ra.spice: 0.95 pF with ng=60, 1.62 pF with the fingers as m=60), so part of the gap between the
   schematic's and the drawn core's trims at tt (16 against 12) is this modelling choice of the kit, not
   the layout; which of the two forms is nearer silicon is not known here.
+
+- ra_trim's held gate had no label, so the extracted net was a_n35_n90 and ra_start's probe of VBH on the
+  drawn core failed ("no such vector"). Fix: a VBH label (not a port) on the Metal4 line over the array.
+- ra_trim: the 1u hold switch's NMOS fingers put their gate contact 0.5 um from the first gate track, and
+  the Metal2 stub between them fell under the minimum area (M2.d). Fix: such a stub runs on 0.75 um.
+- ra_trim: the device cells of an earlier run were found on the search path and the generator drew over
+  them (two widths in one cell; VB shorted to the logic in the extraction). Fix: the script deletes its
+  device-cell folder first.
+- Changing ra_trim's hold switch changed the order in which Magic lists the extracted devices, so each
+  mismatch sample draws other values: trim_ratio went from 1 to 3 of 90 values over 1 % (worst 1.631 % at
+  ss_cold sample 22, the worst sample at all three corners) while its values with nominal devices stayed
+  within 0.0002 % (`signoff run signoff/ra_trim.toml`, commit 0e4e52e). Open as before (pending).
 
 ## Model
 

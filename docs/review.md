@@ -36,3 +36,11 @@ that carries this table unless said.
 | F5 | CI 78 minutes; 12 to 16 s of CPU a conversion | profile of one conversion (scripts/tran_profile.py; rusage and perf: about 86 % of the time is the devices' evaluation, every device at every time point); dc 34 -> 29 conversions, cal 19 -> 16, untrimmed 24 -> 14; looser truncation-error control tried and refused (it moves the calibration by up to 5 codes; the decks' settings agree with a 5 ns step, chgtol 1e-14 and reltol 1e-4 within 0.06 %); static trim bits through one inverter each and shared drivers for groups 3 and 2 (588 -> 510 MOS, the same calibration within 0.001 %); CI's sign-off without the dc row's bench, the whole one outside CI (signoff/nova_hush_full.toml) | CI's sign-off 3249 s (54.2 minutes) in a clean clone of commit 89ad237 with the model, coefficient and flow benches and the extracted core, within the plan's 60; it leaves out the dc bench (about 70 minutes of the machine on its own) and the reported untrimmed bench, which the whole sign-off runs (pending nova_hush:spec:dc_error, sim_time) |
 | F6 | the CDAC unit was the first cut's 1.0 pF | model/cdac_mismatch.py (the model's first part): harmonics 2 to 8 at the 3-sigma draw of three sets of 1000 seeded draws; Cu = 1.3 pF (worst set -76.19 dBc; 1.0 pF gave -75.05, 1.2 pF -75.84); cdac.spice and lf_caps.spice carry it; the power bench at that Cu | met: Cu = 1.3 pF in cdac.spice and lf_caps.spice (README, the sizing run); the power bench at this Cu in the README |
 | F7 | a second harmonic near -76 dBc at tt with nominal devices | a mirror test (TEST 01, trim 16, DC +-0.3 V): the top-plate difference at +0.3 V equals minus that at -0.3 V within 1.6 uV at tt and 0.38 uV at ss_cold for residues up to 250 mV, where -76 dBc would need about 90 uV; the sine bench's harmonic fit reads the measurement's floor (-67 to -73 dBc at 128 words for an ideal loop in numpy), so the review's -76 dBc from 512 words is most likely shaped quantization noise; a harmonic at that level needs the model's thousands of words to be seen (the model issue) | no asymmetry found in the circuit; measured at three corners on the robustness sine (128 words, nominal devices, with the comparator's step-control watch, commit 7b1de04): h2 / h3 -72.2 / -75.5 dBc at tt, -70.5 / -72.4 dBc at ff_hot, -59.5 / -64.3 dBc at ss_cold where the loop's gain error raised the noise; with the Cr2/Cr3 store-switch fix (commit e301661, before the watch) ss_cold reads -76.4 / -70.4 dBc and 82.9 dB; at 128 words the harmonic fit's floor is about -73 to -77 dBc; the three corners on the final cells are not run (pending robust_sine); the model carries the check. Set against the model on the same input (scripts/model_vs_transistors.py, docs/model-vs-transistors.md): one 128-word figure moves by about +-8 dB with the sine's phase alone, and every tt and ff_hot run, the final cells' included (tt trim 16: h2 -77.7 dBc; ff_hot: -70.0 dBc; 2026-12-21), lies inside the model's spread with no even-order term: the -72 dBc read at tt is the 8 kHz band-edge bin's shaped noise, not a harmonic; the model's own 16384 words read h2 near -95 dBc at tt. Only the older ss_cold runs (before the store-switch fix) needed an even-order term (-58 to -60 dBc) to match; the final cells' ss_cold sine read -76.4 dBc (commit e301661) |
+
+## The review of the corners, layout and model work: F8..F14
+
+Findings of this review are entered as each is covered; F8..F13 are not entered yet.
+
+| F | finding, in short | covered by | state |
+|---|---|---|---|
+| F14 | bias start-up, Icarus reset test, wire loads and planted faults neither planned nor locked | row bias_startup (ra_start, 4 samples a corner, drawn core extracted) in CI's sign-off | start-up 1.53 to 4.01 us (limit 10); the other three pending |
