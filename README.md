@@ -144,9 +144,11 @@ top reset 17 to 64 time constants in their phase; the tail settles 1.5 to 3.9 us
 the residue amplifier stores 2.09 to 5.50 time constants, its stored gain within -2.2 to +1.5 % of DC,
 compression 2.38 to 3.36 %. Nothing failed that the locked corners do not already show.
 
-Drift after trim at converter level (nominal devices; `docs/design_review.rst`, case 1): +2.82 % (ss,
-calibrated at 0 C, converting at 70 C) and +2.56 % (ff, 70 C to 0 C); the datasheet's advice: recalibrate
-after 35 C (Use).
+Drift after trim at converter level (nominal devices, the untrimmed bench's loop gain at the code the
+calibration found; `signoff sim signoff/nova_hush_full.toml untrimmed --samples 0 --at trim_in=T`, commit
+0e4e52e): ff calibrated at 70 C (code 12) +1.53 % there, +3.54 % at 35 C and +5.31 % at 0 C; ss
+calibrated at 0 C (code 24) -0.70 % there and +1.07 % at 70 C; tt (code 13) +0.35 % at 1.2 V, -3.63 %
+at 1.08 V and +3.31 % at 1.32 V. Recalibrate after VDD or the die temperature has moved (Use).
 
 The drawn core (each `signoff run signoff/BLOCK.toml`, 2026-12-20, ra_trim on commit 0e4e52e; pictures
 from `make png`):
@@ -223,8 +225,9 @@ calibrate then convert, 01 trim = TRIM_IN then convert, 10 calibrate then repeat
 calibrate then convert with a one-unit residue step every 8th conversion. DVALID rises 13 conversions
 after reset release in 00, 10, 11.
 
-Recalibrate (a reset pulse: 13 conversions) when the die temperature has moved by 35 C since the last
-calibration: the trimmed gain drifts by about 0.04 % a degree (converter-level drift check, below).
+Recalibrate (a reset pulse: 13 conversions) after VDD or the die temperature has moved since the last
+calibration: the trim holds only near the VDD and temperature at which it was found (converter-level
+drift check, below; datasheet, "Gain drift after trim").
 
 
 Tools the project needs on PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim and

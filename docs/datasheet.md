@@ -77,7 +77,7 @@ The signed-off corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs
 
 ## Timing and start-up
 
-- Conversion: eight CLK periods (244 ns): sample in P0; decisions at the falls of P1..P5; the final DAC
+- Conversion: eight CLK periods (1.953 us): sample in P0; decisions at the falls of P1..P5; the final DAC
   level (w - 15.5) LSB at P6; the residue stored in P7 (the RA is on for P7 only); DOUT at the next P0.
 - Supply to reset release: hold RST_N low for at least 10 us after VDD is valid. The RA's tail is within
   0.5 % of its final current 1.5 to 4.1 us after a 10 us supply ramp (row bias_startup: tt 2.41 .. 2.50,
@@ -87,8 +87,9 @@ The signed-off corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs
 - Calibration: CAL_DONE rises at P0 of conversion 11 after reset release, DVALID at P0 of conversion 13
   (13 conversions, 25.4 us; row cal_conversions: 13 at every corner and sample of CI's sign-off).
 - TEST 01: CAL_DONE at the first CLK rise, DVALID two conversions later.
-- Recalibrate (a reset pulse: 13 conversions) when the die temperature has moved by 35 C since the last
-  calibration (see "Gain drift after trim").
+- Recalibrate (a reset pulse: 13 conversions) after VDD or the die temperature has moved since the last
+  calibration: the trim holds only near the VDD and die temperature at which it was found (see "Gain
+  drift after trim").
 
 ## The nominal gain G0
 
@@ -223,12 +224,28 @@ commit 0e4e52e): the power row is stated at 1.2 V and 27 C only.
 
 ## Gain drift after trim
 
-At converter level (second review, case 1; nominal devices; cells of commit 8d832ab, 2026-12-20;
-docs/design_review.rst): at ss, calibrated at 0 C and converting with that trim at 70 C, the loop gain
-moved +2.82 %; at ff, calibrated at 70 C and converting at 0 C, +2.56 %: about 0.04 % a degree. The
-trimmed gain row allows +-3 %, and the NTF's floor grows with |g - 1| (3 % costs about 75 dB of SQNR at
--2 dBFS, 1.5 % about 81 dB). **Recalibrate after the die temperature has moved 35 C** since the last
-calibration: the drift then stays within about 1.5 %.
+The trim holds only near the VDD and die temperature at which it was found. The table below gives the
+loop gain at a held trim code, the code that the converter's own calibration found at the first
+conditions, at converter level with nominal devices (untrimmed bench, TEST 01; `signoff sim
+signoff/nova_hush_full.toml untrimmed --corner C --samples 0 --at trim_in=T --at vdd=... or temp=...`,
+commit 0e4e52e). The bench reads the gain that the residues see, a little above the chord at +-s that
+the calibration sets (signoff/pending, cal_aim), so the change along a row is the figure to read.
+
+| calibrated at | code | held at | loop gain error |
+|---|---|---|---|
+| tt, 1.2 V, 27 C | 13 | 1.2 V | +0.35 % |
+| | | 1.08 V | -3.63 % |
+| | | 1.32 V | +3.31 % |
+| ff, 1.32 V, 70 C | 12 | 70 C | +1.53 % |
+| | | 35 C | +3.54 % |
+| | | 0 C | +5.31 % |
+| ss, 1.08 V, 0 C | 24 | 0 C | -0.70 % |
+| | | 70 C | +1.07 % |
+
+A trim found hot on a fast part leaves the +-3 % of the trimmed-gain row when the part cools to 0 C, and
+so does a 10 % change of VDD. The NTF's floor grows with |g - 1| (3 % costs about 75 dB of SQNR at
+-2 dBFS, 1.5 % about 81 dB). **Recalibrate (a reset pulse, 13 conversions) after VDD or the die
+temperature has moved since the last calibration.**
 
 ## Layout
 
