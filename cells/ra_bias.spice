@@ -28,6 +28,7 @@ XMN3C VB   X    Z    VSS  sg13_lv_nmos  w=2u    l=1u    ng=1   ; MN1C's density 
 * MR: four parallel stacks of 14 tail fingers (0.35u x 0.35u, ra_trim's finger) in series, gates on
 * VB. A stack of n fingers carries 1/n of a finger's current at the same VSG, so a tail finger
 * carries 14 / 4 x 2 I_B = 7 I_B (~1.4 uA at tt): the mirror ratio is a count of identical fingers.
+* 7 I_B puts the weak-inversion pair's ~94 uA at code 16 in 67 fingers, one finger a trim code.
 * 2 I_B sets the stacks' 1/gm (~0.33 Mohm at ss_cold), which with ra_trim's hold switch charges the
 * held gate's 2 pF after a supply ramp. 56 fingers, 6.9 um2: sigma(VT) ~0.8 mV.
 XMR0_00 Q0_0  VB   VDD   VDD  sg13_lv_pmos  w=0.35u l=0.35u ng=1

@@ -61,6 +61,15 @@ each block's list. Figures name the bench and corner that showed them.
   block benches keep the schematics of ra and ra_trim (the sign-off simulates the extraction); the
   datasheet's gain against code comes from the schematics, said so where it is shown.
 
+- CI's sign-off of commit d6693dd lost one cal run (ss_cold sample 7) to "timestep too small" at node
+  xdut.xdrst.a 5.42 us into the supply ramp, with every waveform smooth up to that step. Cause: the
+  controller's bridges drove the drivers' inputs to the final VDD (1.08 V) while VDDD was still ramping
+  (0.59 V there), so the reset driver's first PMOS sat with its gate 0.5 V above its source; the model
+  failed to converge at that bias in this sample's draw. No real circuit does this: the controller's
+  output stage is on the same supply. Fix: benches/converter.inc scales each bridge level by v(vddd).
+  The run then goes through (trim 24, -0.006 %), and tt sample 1, ss_cold sample 3 and ff_hot sample 2
+  give the same trim and gain to 0.000003 % (hand copies of CI's decks).
+
 ## CDAC, comparator, drivers
 
 - The first-cut unit capacitor (1.0 pF) missed the specification's -76 dBc of in-band mismatch
