@@ -83,7 +83,7 @@ BLOCKS = lf_caps ra ra_trim
 test: build layout extracted
 	@echo "make test: CI's sign-off. signoff run on each drawn block (lf_caps, ra, ra_trim: DRC, LVS, extraction,"
 	@echo "  one row each; a few minutes), then on the converter (signoff/nova_hush.toml: cal at 24 samples, model,"
-	@echo "  power, coef, ctrl, flow, compos; about 45 minutes on 8 cores). Each prints its verdict as its last line."
+	@echo "  power, coef, ctrl, flow, compos, ra_start; about 20 minutes on 8 cores). Each prints its verdict as its last line."
 	@for b in $(BLOCKS); do echo "==== signoff run signoff/$$b.toml"; signoff run signoff/$$b.toml || exit 1; done
 	@echo "==== signoff run signoff/nova_hush.toml"
 	signoff run signoff/nova_hush.toml

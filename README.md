@@ -37,42 +37,45 @@ design documents); the review findings R1..R13 and where each is covered: `docs/
 ## Results
 
 <!-- results -->
-Figures from CI's sign-off in a clean clone of commit 89ad237 (2026-12-21, 3249 s on 8 cores, empty HOME; drawn core extracted); each cell is the least .. greatest value over the row's samples and inputs at that corner (one value where the row runs once).
+Figures from CI's sign-off in a clean clone of commit f7b065b (2026-12-21, 1198 s on 8 cores, empty HOME; drawn core extracted); each cell is the least .. greatest value over the row's samples and inputs at that corner (one value where the row runs once).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| RA gain after trim (%) | -3 to 3 | -0.7493 .. 0.9912 (8) | -1.995 .. 0.6341 (8) | -0.9276 .. 1.387 (8) | met at all 24 samples on the drawn core extracted |
+| RA gain after trim (%) | -3 to 3 | -0.8004 .. 0.09672 (8) | -0.8502 .. 0.4125 (8) | -1.01 .. 0.6486 (8) | met at all 24 samples on the drawn core extracted |
 | calibration time (conversions) | <= 20 | 13 | 13 | 13 | met |
-| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | - | - | - | not run in CI (time); the final cells with nominal devices: -0.025 / -0.0425 / -0.0375 LSB at vin -0.6 / 0.03 / 0.6 V at each corner (signoff sim -j 2 signoff/nova_hush_full.toml dc --samples 0, 2026-12-21); with 6 mismatch samples at tt on the final cells -0.0875 .. +0.025 LSB (16 of 18 runs, 2026-12-21), at ss_cold and ff_hot only older runs (pending nova_hush:spec:dc_error) |
-| SNDR at -2 dBFS, model (dB) | >= 70 | 74.73 | 71.44 | 73.26 | met: worst corner ss_cold (model bench: CDAC mismatch at the 3-sigma draw of 1000, the worse neighbouring trim code) |
-| power at 1.2 V, 27 C (uW) | <= 25 | 24.1 | - | - | met (VDDA 14.76, comparator 1.21, drivers 1.15, VREFP 3.87, controller 3.12 as placed and routed) |
-| loop-filter coefficients, model vs transistors (%) | <= 2 | 0.1332 | 0.3261 | 0.3793 | met (the plates' own capacitance in the model's share) |
+| DC error, mean of 16 words (LSB) | -0.5 to 0.5 | - | - | - | not run in CI; the same analog cells (commit 0e4e52e) with nominal devices: -0.025 / -0.0425 / -0.0375 LSB at vin -0.6 / 0.03 / 0.6 V at each corner, trims 13 / 24 / 12 (signoff sim -j 8 signoff/nova_hush_full.toml dc --corner tt,ss_cold,ff_hot --samples 0 --at vin=-0.6,0.03,0.6, 2026-12-21); with mismatch only older cells' runs (pending nova_hush:spec:dc_error) |
+| SNDR at -2 dBFS, model (dB) | >= 70 | 74.62 | 73.1 | 73.65 | met: worst corner ss_cold (model bench: CDAC mismatch at the 3-sigma draw of 1000, the worse neighbouring trim code) |
+| power at 1.2 V, 27 C (uW) | <= 25 | 24.33 | - | - | met (VDDA 14.98, comparator 1.21, drivers 1.15, VREFP 3.87, controller 3.12 as placed and routed) |
+| loop-filter coefficients, model vs transistors (%) | <= 2 | 0.1288 | 0.08923 | 0.3844 | met (the plates' own capacitance in the model's share) |
 | controller bench (failures) | 0 | 0 | - | - | met |
 | controller setup slack (ns) | >= 0 | 7.26 | - | - | met (slow 7.26, fast 8.79 ns) |
-| controller hold slack (ns) | >= 0 | 0.096 | - | - | met (slow 0.33, fast 0.096 ns) |
-| stretch: SNDR, model (dB) | >= 76 | 74.73 | 71.44 | 73.26 | missed at every corner (pending sndr_stretch) |
+| controller hold slack (ns) | >= 0 | 0.096 | - | - | met (slow 0.32, fast 0.096 ns) |
+| RA tail settled after the supply ramp (us) | <= 10 | 2.408 .. 2.498 (4) | 3.33 .. 4.006 (4) | 1.53 .. 1.609 (4) | met at all 12 runs on the drawn core extracted |
+| stretch: SNDR, model (dB) | >= 76 | 74.62 | 73.1 | 73.65 | missed at every corner (pending sndr_stretch) |
 | stretch: comparator offset (mV, values; sigma in the state) | sigma <= 4 | - | - | - | met: sigma 1.044 mV of 30 samples |
 | reported: RA gain before trim, code 16 (%) | none | - | - | - | not run in CI: whole sign-off only (last figures: CI's sign-off of 613b58a, -2.78 .. +7.80 / -14.25 .. -4.72 / +1.11 .. +8.68 %; pending untrimmed_spread) |
 <!-- /results -->
 
-CI's sign-off: `bash .ci/run` in a clean clone of commit 89ad237 (2026-12-21, 8 cores, empty HOME) took
-3249 s (54.2 minutes) and ended `SIGNOFF OPEN nova_hush`: 8 of its 9 binding items met, the one open
+CI's sign-off: `bash .ci/run` in a clean clone of commit f7b065b (2026-12-21, 8 cores, empty HOME) took
+1198 s (20.0 minutes) and ended `SIGNOFF OPEN nova_hush`: 9 of its 10 binding items met, the one open
 being dc_error, whose bench CI does not run (pending). The block configurations: lf_caps and ra SIGNOFF
-PASS, ra_trim SIGNOFF OPEN (its ratio row at one sample of 90, pending). The commits after 89ad237 change
-documentation, scripts outside the sign-off and the pending list's reasons, and move the model and power
-benches' identical ngspice start-up function into benches/readout.py (checked: the model bench at tt gives
-74.7295 dB as in CI, and the start-up file written is byte for byte the power run's); CI was not rerun. The converter's rows
-are judged with the drawn core extracted (lf_caps as signoff extracts it, ra and ra_trim on the
-project's own extraction, fingers merged) and the other seven blocks as schematics; signoff's table
-therefore says "met on the schematic" (those blocks are not drawn: pending layout_rest). CI's sign-off
-runs every row's bench but dc_error's and the reported stretch row ra_gain_untrimmed's (both in
-signoff/nova_hush_full.toml, outside CI): with them it would take about two and a half hours.
+PASS, ra_trim SIGNOFF OPEN (its ratio row at three samples of 90, pending). No run stopped. The
+converter's rows are judged with the drawn core extracted (lf_caps as signoff extracts it, ra and
+ra_trim on the project's own extraction, fingers merged) and the other seven blocks as schematics;
+signoff's table therefore says "met on the schematic" (those blocks are not drawn: pending
+layout_rest). CI's sign-off runs every row's bench but dc_error's and the reported stretch row
+ra_gain_untrimmed's (both in signoff/nova_hush_full.toml, outside CI). The same configuration without
+the start-up bench took 3249 s on commit 89ad237, its cal runs about 6 minutes each against about 2 here
+with eight sharing the machine; what changed (the machine's load then, or its speed) was not measured.
 
-The model bench (sndr): its own transistor runs at each corner took 228 to 283 s and the model over 1000
-CDAC draws of 16384 words 28 to 33 s (CI's run). In-band lines at -2 dBFS (dBc, CI's run; tt / ss_cold /
-ff_hot): CDAC mismatch harmonics at the 3-sigma draw -77.1 at each; quantization leaked by the loop's
-gain error at the worse neighbouring code -78.0 / -73.4 / -75.7; noise (kT/C, the RA's .noise; an
-estimate) -95.3 / -94.9 / -94.8; the ideal loop's floor 92.1 dB. The model and its parameters:
+The model bench (sndr): its own transistor runs at each corner took 74 to 90 s and the model over 1000
+CDAC draws of 16384 words 7 to 9 s (CI's run of f7b065b). In-band lines at -2 dBFS (dBc, that run; tt /
+ss_cold / ff_hot): CDAC mismatch harmonics at the 3-sigma draw -77.1 at each; quantization leaked by
+the loop's gain error at the worse neighbouring code -78.5 / -76.2 / -76.4; noise (kT/C, the RA's
+.noise; an estimate) -95.3 / -94.9 / -94.8; the ideal loop's floor 92.1 dB. Against CI's run of
+89ad237 the ss_cold figure rose from 71.44 to 73.10 dB and its leaked quantization fell from -73.4 to
+-76.2 dBc (the model's trim search there ends at code 23, worse neighbour 24; the cause of the change
+was not analysed). The model and its parameters:
 docs/model.md; the model against the transistor converter's own benches: docs/model-vs-transistors.md.
 
 ### Unit capacitor (design review F6)
@@ -240,11 +243,11 @@ SG13G2 kit under `$PDK_ROOT`.
     make layout  # the drawn blocks from their Magic scripts: build/layout/{lf_caps,ra,ra_trim}.gds
     make png     # the layout pictures in docs/ (KLayout)
     make flow    # the controller placed and routed (ORFS), its slack, flip-flops and power: about 4 minutes
-    make test    # CI's sign-off: signoff run signoff/{lf_caps,ra,ra_trim}.toml, then signoff/nova_hush.toml (about 55 minutes)
+    make test    # CI's sign-off: signoff run signoff/{lf_caps,ra,ra_trim}.toml, then signoff/nova_hush.toml (about 20 minutes)
     make signoff-full  # the whole sign-off with the dc and untrimmed benches (signoff/nova_hush_full.toml), outside CI
 
-CI's sign-off (`.ci/run`, which runs `make test`) took 3249 s (54.2 minutes) in a clean clone of commit
-89ad237 with an empty HOME on 8 cores (2026-12-21). The whole sign-off (`make signoff-full`) adds the dc
+CI's sign-off (`.ci/run`, which runs `make test`) took 1198 s (20.0 minutes) in a clean clone of commit
+f7b065b with an empty HOME on 8 cores (2026-12-21). The whole sign-off (`make signoff-full`) adds the dc
 bench's 54 runs and the untrimmed bench's 24 (about 100 minutes of the machine with the comparator's
 step-control watch); it was last run whole on commit c00010a, about two hours (design review F5;
 pending sim_time and nova_hush:spec:dc_error).

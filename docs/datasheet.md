@@ -13,15 +13,16 @@ come from transistor simulations of the converter or of its blocks. The plots ar
 <!-- datasheet:summary -->
 | | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| SNDR at -2 dBFS over 8 kHz, 3-sigma CDAC draw (dB) | 74.7 | **71.4** | 73.3 | >= 70 (stretch >= 76: not met) | *model*, CI's sign-off of commit 89ad237 (2026-12-21) |
-| SNDR, median CDAC draw (dB) | 78.1 | 72.9 | 75.9 | | *model*, same runs |
-| power at 1.2 V, 27 C (uW) | 24.10 | | | <= 25 | power bench, CI's sign-off of commit 89ad237 (2026-12-21) |
-| RA gain after the start-up trim (%), 8 samples a corner | -0.75 .. +0.99 | -1.99 .. +0.63 | -0.93 .. +1.39 | -3 .. +3 | cal bench, drawn core extracted, CI's sign-off of commit 89ad237 (2026-12-21) |
+| SNDR at -2 dBFS over 8 kHz, 3-sigma CDAC draw (dB) | 74.6 | **73.1** | 73.6 | >= 70 (stretch >= 76: not met) | *model*, CI's sign-off of commit f7b065b (2026-12-21) |
+| SNDR, median CDAC draw (dB) | 77.8 | 75.4 | 76.1 | | *model*, same runs |
+| power at 1.2 V, 27 C (uW) | 24.33 | | | <= 25 | power bench, CI's sign-off of commit f7b065b (2026-12-21) |
+| RA gain after the start-up trim (%), 8 samples a corner | -0.80 .. +0.10 | -0.85 .. +0.41 | -1.01 .. +0.65 | -3 .. +3 | cal bench, drawn core extracted, CI's sign-off of commit f7b065b (2026-12-21) |
 | conversions from reset to valid words | 13 | 13 | 13 | <= 20 | cal bench, same runs |
-| DC error, mean of 16 words at -0.6 / 0.03 / 0.6 V (LSB) | -0.025 / -0.043 / -0.038 | the same | the same | +-0.5 | dc bench, nominal devices, 2026-12-21 (not in CI; with mismatch see the rows) |
-| loop-filter coefficients, model against transistors (%) | 0.13 | 0.33 | 0.38 | <= 2 | coef bench, CI's sign-off of commit 89ad237 (2026-12-21) |
-| controller: setup / hold slack (ns), slow and fast Liberty | 7.26 / 0.096 | | | >= 0 | flow bench, CI's sign-off of commit 89ad237 (2026-12-21) |
-| comparator offset sigma (mV), 30 samples | 1.04 | | | <= 4 (stretch) | compos, CI's sign-off of commit 89ad237 (2026-12-21) |
+| DC error, mean of 16 words at -0.6 / 0.03 / 0.6 V (LSB) | -0.025 / -0.043 / -0.038 | the same | the same | +-0.5 | dc bench, nominal devices, commit 0e4e52e (not in CI; with mismatch see the rows) |
+| loop-filter coefficients, model against transistors (%) | 0.13 | 0.09 | 0.38 | <= 2 | coef bench, CI's sign-off of commit f7b065b (2026-12-21) |
+| controller: setup / hold slack (ns), slow and fast Liberty | 7.26 / 0.096 | | | >= 0 | flow bench, CI's sign-off of commit f7b065b (2026-12-21) |
+| comparator offset sigma (mV), 30 samples | 1.04 | | | <= 4 (stretch) | compos, CI's sign-off of commit f7b065b (2026-12-21) |
+| RA tail settled after a 10 us supply ramp (us), 4 samples a corner | 2.41 .. 2.50 | 3.33 .. 4.01 | 1.53 .. 1.61 | <= 10 | ra_start bench, drawn core extracted, CI's sign-off of commit f7b065b (2026-12-21) |
 <!-- /datasheet:summary -->
 
 ## What it is
@@ -131,28 +132,29 @@ with the plates' own capacitance (architecture, "Start-up calibration").
 ## Specification rows
 
 <!-- datasheet:rows -->
-Every row of the specification with its figure at each corner, from CI's sign-off of commit 89ad237 (2026-12-21) (`bash .ci/run` in a clean
-clone, 3249 s on 8 cores) unless said. The converter's rows simulate the drawn core extracted (lf_caps,
+Every row of the specification with its figure at each corner, from CI's sign-off of commit f7b065b (2026-12-21) (`bash .ci/run` in a clean
+clone, 1198 s on 8 cores) unless said. The converter's rows simulate the drawn core extracted (lf_caps,
 ra, ra_trim) and the other blocks' schematics.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| RA gain after trim, on extracted transistors (%) | -3 .. 3 | -0.75 .. +0.99 (8) | -1.99 .. +0.63 (8) | -0.93 .. +1.39 (8) | CI, cal; 23 of 24 within the plan's +-1.5 % |
+| RA gain after trim, on extracted transistors (%) | -3 .. 3 | -0.80 .. +0.10 (8) | -0.85 .. +0.41 (8) | -1.01 .. +0.65 (8) | CI, cal; all 24 within the plan's +-1.5 % |
 | calibration time (conversions) | <= 20 | 13 (8) | 13 (8) | 13 (8) | CI, cal |
-| DC error, mean of 16 words (LSB) | -0.5 .. 0.5 | -0.0425 .. -0.025 (3) | -0.0425 .. -0.025 (3) | -0.0425 .. -0.025 (3) | `signoff sim -j 2 signoff/nova_hush_full.toml dc --corner C --samples 0 --at vin=-0.6,0.03,0.6`, nominal devices, final cells, 2026-12-21; with 6 mismatch samples: tt on the final cells -0.0875 .. +0.025 (16 of 18 runs, `signoff sim -j 8 signoff/nova_hush_full.toml dc --corner tt`, 2026-12-21); older cells -0.0875 .. +0.025 (ss_cold; commit c00010a), -0.0875 .. -0.025 (ff_hot; commit 7b1de04). Not in CI (time; pending) |
-| SNDR at -2 dBFS, model (dB) | >= 70 | 74.73 | 71.44 | 73.26 | CI, model |
-| power at 1.2 V, 27 C (uW) | <= 25 | 24.10 | | | CI, power |
-| loop-filter coefficients (%) | <= 2 | 0.133 | 0.326 | 0.379 | CI, coef |
+| DC error, mean of 16 words (LSB) | -0.5 .. 0.5 | -0.0425 .. -0.025 (3) | -0.0425 .. -0.025 (3) | -0.0425 .. -0.025 (3) | `signoff sim -j 8 signoff/nova_hush_full.toml dc --corner tt,ss_cold,ff_hot --samples 0 --at vin=-0.6,0.03,0.6`, nominal devices, commit 0e4e52e; with 6 mismatch samples: tt on the cells before the bias change (commit 0a503f0) -0.0875 .. +0.025 (16 of 18 runs, `signoff sim -j 8 signoff/nova_hush_full.toml dc --corner tt`, 2026-12-21); older cells -0.0875 .. +0.025 (ss_cold; commit c00010a), -0.0875 .. -0.025 (ff_hot; commit 7b1de04). Not in CI (time; pending) |
+| SNDR at -2 dBFS, model (dB) | >= 70 | 74.62 | 73.10 | 73.65 | CI, model |
+| power at 1.2 V, 27 C (uW) | <= 25 | 24.33 | | | CI, power |
+| loop-filter coefficients (%) | <= 2 | 0.129 | 0.089 | 0.384 | CI, coef |
+| bias start-up: tail settled after the supply ramp (us) | <= 10 | 2.41 .. 2.50 (4) | 3.33 .. 4.01 (4) | 1.53 .. 1.61 (4) | CI, ra_start (drawn core extracted) |
 | controller bench (failures) | 0 | 0 | | | CI, ctrl (326 checks, every TEST mode, a reset mid-search) |
 | controller setup / hold slack (ns) | >= 0 | 7.26 / 0.096 | | | CI, flow (slow 7.26 / 0.325, fast 8.79 / 0.096) |
-| stretch: SNDR, model (dB) | >= 76 | 74.73 | 71.44 | 73.26 | CI, model: **not met** |
+| stretch: SNDR, model (dB) | >= 76 | 74.62 | 73.10 | 73.65 | CI, model: **not met** |
 | stretch: comparator offset sigma (mV) | <= 4 | 1.044 (30) | | | CI, compos |
 | reported: RA gain before trim, code 16 (%) | none | -2.78 .. +7.80 (8) | -14.25 .. -4.72 (8) | +1.11 .. +8.68 (8) | CI's sign-off of commit 613b58a (the same cells; now in the whole sign-off only) |
 
 Unmet: the stretch SNDR (76 dB) at every corner. The loop's gain at DC at the worse neighbouring trim code
-ends 1.6 / 3.5 / 2.2 % above 1 (model bench), because the search aims the chord gain at +-s while the
-residues, spread over +-s, see about 2c/5 more (c the RA's compression at +-s: 2.6 / 3.7 / 3.4 %), and the
-leaked quantization noise (-78.0 / -73.4 / -75.7 dBc) adds to the CDAC's mismatch distortion at its
+ends 1.7 / 2.4 / 2.1 % above 1 (model bench), because the search aims the chord gain at +-s while the
+residues, spread over +-s, see about 2c/5 more (c the RA's compression at +-s: 2.5 / 3.5 / 3.4 %), and the
+leaked quantization noise (-78.5 / -76.2 / -76.4 dBc) adds to the CDAC's mismatch distortion at its
 3-sigma draw (-77.1 dBc). Open items are listed in signoff/pending.
 <!-- /datasheet:rows -->
 
@@ -161,26 +163,31 @@ leaked quantization noise (-78.0 / -73.4 / -75.7 dBc) adds to the CDAC's mismatc
 <!-- datasheet:curves -->
 All curves are drawn by `python3 scripts/datasheet_plots.py --ra-store build/ds/rs --power
 $CI --dc build/ds/dc_tt build/ds/dc_sf --model $CI --sine build/s7/tt16@647edb3 build/s7/ff@647edb3 ...`
-with $CI = the sign-off folder of CI's sign-off of commit 89ad237 (2026-12-21) (build/signoff/nova_hush of its clean clone); each PNG names its
+with $CI = the sign-off folder of CI's sign-off of commit 89ad237 (2026-12-21) (build/signoff/nova_hush of its clean clone). The
+power bar, the spectrum and the SNDR against amplitude were drawn again by `--power $CI2 --model $CI2`
+alone, $CI2 being the same folder of CI's sign-off of commit f7b065b; the comparison with the
+transistors (model_vs_*.png) is of 89ad237. Each PNG names its
 runs in a footnote. 9 minutes on one core (the comparison's 400 phases and the amplitude sweep's 1000
 draws a point dominate).
 
 **Output spectrum** at -2 dBFS, 1031 Hz, 16384 words, on the model at the worst corner (ss_cold), the
-3-sigma and the median CDAC draw (*model*, CI's run):
+3-sigma and the median CDAC draw (*model*, CI's sign-off of commit f7b065b):
 
 ![spectrum](ds_spectrum.png)
 
 **SNDR against input amplitude** at ss_cold (*model*, 1000 CDAC draws a point, the 3-sigma draw and the
-median): 71.4 dB at -2 dBFS, the peak 72.4 dB at -1 dBFS; at 0 dBFS the loop overloads (40 dB);
-dynamic range 73.5 dB. The input range for the SNDR row is up to -1 dBFS.
+median; CI's sign-off of commit f7b065b): 73.1 dB at -2 dBFS, the peak 74.3 dB at -1 dBFS; at 0 dBFS the
+loop overloads (40 dB); dynamic range 77.3 dB. The input range for the SNDR row is up to -1 dBFS.
 
 ![SNDR against amplitude](model_sndr_amp.png)
 
 **Gain against trim code** at three corners (transistors: ra_store, the RA with ra_trim and ra_bias
 storing +-s into lf_caps; ra and ra_trim as schematics, nominal devices; `signoff sim -j 2
-signoff/blocks.toml ra_store --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-21, the final cells):
-monotonic; steps 0.97 .. 1.29 % (tt), 1.09 .. 1.35 % (ss_cold), 0.55 .. 1.15 % (ff_hot) of the code-16
-gain; ends against code 16 -19.3 / +15.7, -20.7 / +17.4, -16.2 / +10.5 %. The drawn core as extracted
+signoff/blocks.toml ra_store --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-21, the cells of commit
+e301661; the plot is that run's): monotonic; steps 0.97 .. 1.29 % (tt), 1.09 .. 1.35 % (ss_cold), 0.55 ..
+1.15 % (ff_hot) of the code-16 gain; ends against code 16 -19.3 / +15.7, -20.7 / +17.4, -16.2 / +10.5 %.
+On the cells of commit 0e4e52e (the bias at 2 I_B) every code stores within 0.25 % of these and the
+steps and ends move by at most 0.03 %. The drawn core as extracted
 stores about 4.6 % more than these schematics at tt and ff_hot (docs/model-vs-transistors.md); the
 calibration absorbs it.
 
@@ -205,11 +212,11 @@ gives it matches the extracted core's ra_store within 0.1 % at the codes the mod
 
 <!-- datasheet:power -->
 At 1.2 V, 27 C, 512 kS/s, averaged over 32 normal conversions of a -2 dBFS 8 kHz sine after the first
-valid word (power bench, CI's sign-off of commit 89ad237 (2026-12-21)): **24.10 uW** (limit 25).
+valid word (power bench, CI's sign-off of commit f7b065b (2026-12-21)): **24.33 uW** (limit 25).
 
 | line | uW | plan (uW) |
 |---|---|---|
-| VDDA: residue amplifier, trim, bias | 14.76 | 12 + 1 (lines set for C_DAC near 16 pF; at Cu = 1.3 pF the RA's line gives way) |
+| VDDA: residue amplifier, trim, bias | 14.98 | 12 + 1 (lines set for C_DAC near 16 pF; at Cu = 1.3 pF the RA's line gives way) |
 | comparator (VDDC) | 1.21 | 1.5 |
 | switch drivers (VDDD) | 1.15 | 1.5 |
 | reference VREFP (charge of the CDAC) | 3.87 | 3.5 |

@@ -34,45 +34,49 @@ bins 0..4 are DC and its leakage). sndr_db is the 0.135 % quantile of the 1000 d
 
 ## Results
 
-The model bench in CI's sign-off of commit 89ad237 (2026-12-21; `bash .ci/run` in a clean clone, the three
+The model bench in CI's sign-off of commit f7b065b (2026-12-21; `bash .ci/run` in a clean clone, the three
 corners beside the other benches on 8 cores; cells as nova_hush.toml lists them: lf_caps, ra, ra_trim drawn
-and extracted, the rest schematics). The same bench run alone at commit ba9d683 gave the same figures.
+and extracted, the rest schematics).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| **sndr_db, 3-sigma draw (dB)** | **74.73** | **71.44** | **73.26** |
-| sndr_median_db | 78.06 | 72.91 | 75.88 |
-| worst of 1000 draws | 74.43 | 71.42 | 72.84 |
+| **sndr_db, 3-sigma draw (dB)** | **74.62** | **73.10** | **73.65** |
+| sndr_median_db | 77.81 | 75.44 | 76.14 |
+| worst of 1000 draws | 74.36 | 72.87 | 73.48 |
 | sndr_ideal_db (ideal loop: the measurement's floor) | 92.12 | 92.12 | 92.12 |
-| quantization leakage, worse neighbour's chord gain alone, linear RA (dBc) | -85.99 | -79.39 | -83.31 |
-| quantization leakage and cubic, the RA as stored (dBc) | -78.04 | -73.38 | -75.67 |
-| CDAC mismatch harmonics 2..8, 3-sigma / median draw (dBc) | -77.11 / -87.80 | -77.06 / -87.77 | -77.10 / -87.75 |
-| the words' own h2 / h3, median draw (dBc) | -94.6 / -89.7 | -88.5 / -86.3 | -91.8 / -88.4 |
-| noise in band: sampling / detach / store / total (dBc) | -103.9 / -106.9 / -96.3 / -95.3 | -104.7 / -107.6 / -95.6 / -94.9 | -102.8 / -105.8 / -96.0 / -94.8 |
+| quantization leakage, worse neighbour's chord gain alone, linear RA (dBc) | -85.04 | -85.54 | -83.85 |
+| quantization leakage and cubic, the RA as stored (dBc) | -78.51 | -76.16 | -76.39 |
+| CDAC mismatch harmonics 2..8, 3-sigma / median draw (dBc) | -77.10 / -87.79 | -77.07 / -87.75 | -77.06 / -87.77 |
+| the words' own h2 / h3, median draw (dBc) | -94.3 / -89.5 | -91.4 / -88.2 | -92.3 / -88.6 |
+| noise in band: sampling / detach / store / total (dBc) | -103.9 / -106.9 / -96.3 / -95.3 | -104.7 / -107.7 / -95.6 / -94.9 | -102.8 / -105.8 / -96.0 / -94.8 |
 | s, the half-LSB unit's step at the top plates (mV) | 21.87 | 21.93 | 21.78 |
 | Cu / C_S / C_p (pF) | 1.300 / 29.73 / 1.123 | 1.430 / 32.59 / 1.137 | 1.171 / 26.88 / 1.114 |
 | Cr1 / Cr_k (pF); C_o1 / C_ok (fF) | 5.211 / 2.606; 98.8 / 50.3 | 5.729 / 2.865; 98.9 / 50.4 | 4.694 / 2.347; 98.6 / 50.2 |
 | G0 with the plates' own capacitance (C_S / C_LF) | 11.223 (11.432) | 11.207 (11.398) | 11.243 (11.476) |
-| trim code found / its chord gain error (%) | 13 / -0.50 | 24 / +0.25 | 14 / -0.01 |
-| neighbours' chord gain error, code - 1 / code + 1 (%) | -1.81 / +0.59 | -0.53 / +1.49 | -0.89 / +0.89 |
-| worse neighbour used / loop gain at DC with the fitted gains (%) | 14 / +1.61 | 25 / +3.47 | 15 / +2.24 |
-| compression at +-s (%) / G2 / G1 | 2.57 / 1.0005 | 3.66 / 0.9957 | 3.38 / 1.0006 |
-| stored at 2s / 4s / 10s (mV; the cubic at 2s) | 442 / 589 / 660 (449) | 426 / 525 / 553 (436) | 411 / 520 / 620 (437) |
-| gain after the +-10s overload against before (%) | +0.11 | +0.03 | +0.21 |
-| a1 / a2 (fitted gains) | 2.034 / -1.018 | 2.061 / -1.027 | 2.047 / -1.024 |
-| RA offset / comparator offset, nominal devices (mV) | 0.008 / 0.001 | 0.003 / 0.001 | 0.015 / 0.001 |
+| trim code found / its chord gain error (%) | 13 / -0.43 | 23 / -0.27 | 14 / -0.10 |
+| neighbours' chord gain error, code - 1 / code + 1 (%) | -1.73 / +0.67 | -1.47 / +0.52 | -0.98 / +0.80 |
+| worse neighbour used / loop gain at DC with the fitted gains (%) | 14 / +1.67 | 24 / +2.40 | 15 / +2.15 |
+| compression at +-s (%) / G2 / G1 | 2.54 / 1.0005 | 3.51 / 0.9959 | 3.37 / 1.0006 |
+| stored at 2s / 4s / 10s (mV; the cubic at 2s) | 443 / 589 / 660 (450) | 425 / 525 / 553 (437) | 411 / 520 / 620 (437) |
+| gain after the +-10s overload against before (%) | +0.11 | +0.04 | +0.21 |
+| a1 / a2 (fitted gains) | 2.035 / -1.018 | 2.040 / -1.016 | 2.045 / -1.023 |
+| RA offset / comparator offset, nominal devices (mV) | 0.008 / 0.001 | 0.004 / 0.001 | 0.015 / 0.001 |
 | rhigh's noise against 4kTR | 1.0001 | 1.0002 | 1.0001 |
-| noise: sampling, detach (uV rms); stored on Cr1, at the RA (uV rms, 10 Hz .. 10 GHz) | 20.5, 10.0; 170, 199 | 18.6, 9.1; 172, 207 | 23.1, 11.2; 183, 214 |
-| transistor runs / model over 1000 draws (s) | 283 / 28 | 228 / 32 | 241 / 33 |
+| noise: sampling, detach (uV rms); stored on Cr1, at the RA (uV rms, 10 Hz .. 10 GHz) | 20.5, 10.0; 170, 199 | 18.6, 9.1; 171, 206 | 23.1, 11.2; 183, 214 |
+| transistor runs / model over 1000 draws (s) | 90 / 7 | 81 / 8 | 74 / 9 |
 
-The sndr row (>= 70 dB) is met at all three corners, the worst being ss_cold at 71.44 dB. The stretch
-row (>= 76 dB) is missed at all three. What sets the figure: the loop's gain at DC ends 1.6 to 3.5 % above 1
+The sndr row (>= 70 dB) is met at all three corners, the worst being ss_cold at 73.10 dB. The stretch
+row (>= 76 dB) is missed at all three. What sets the figure: the loop's gain at DC ends 1.7 to 2.4 % above 1
 at the worse neighbouring code, because the search aims the chord gain at +-s at G0 while residues spread
 over +-s see the fitted gain, about 2c/5 higher (design review F3, pending cal_aim); with the cubic that is
--73.4 to -78.0 dBc in band, beside the DAC's mismatch harmonics at the 3-sigma draw (-77.1 dBc). Noise is
-about -95 dBc (flicker of the RA's pair dominates the in-band part, entering at 1/8). Before the share
-carried the plates' own capacitance (commit 17e2950) the bench read 74.24 / 72.56 / 72.82 dB: its search
-then aimed 1.7 % higher and ended on other codes at ss_cold.
+-76.2 to -78.5 dBc in band, beside the DAC's mismatch harmonics at the 3-sigma draw (-77.1 dBc). Noise is
+about -95 dBc (flicker of the RA's pair dominates the in-band part, entering at 1/8). The figure moves with
+where the trim grid falls: on the bias of commit 5ae1bc9 (CI's sign-off of commit 89ad237) ss_cold found
+code 24 at +0.25 % with its worse neighbour at +1.49 %, and read 71.44 dB (loop gain at DC +3.47 %); the
+bias at 2 I_B raised that corner's gain by about 0.2 % (ra_store), the search now ends at code 23 with
+both neighbours within 1.5 %. Before the share carried the plates' own capacitance (commit 17e2950) the
+bench read 74.24 / 72.56 / 72.82 dB: its search then aimed 1.7 % higher and ended on other codes at
+ss_cold.
 
 An even-order term of -72 dBc (the F7 robustness sine at tt, 128 words) took the bench of commit b2e6bbe to
 69.83 dB at tt (`--at hd2_dbc=-72`); the comparison with the transistor runs (docs/model-vs-transistors.md)
